@@ -1,0 +1,142 @@
+import math
+import re
+
+KELVIN = 273.15
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# LOG PARSING
+
+def read_figures(text):
+    """Every 'name = number' line of an ngspice log, in order of appearance."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{name}: '{value}' is not a number")
+        figures.setdefault(name, []).append(number)
+    return figures
+
+
+def figure(figures, name):
+    values = figures.get(name)
+    if not values:
+        raise MeasureError(f"{name} is missing from the log")
+    if len(values) > 1:
+        raise MeasureError(f"{name} is printed {len(values)} times")
+    value = values[0]
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+# PULSE AND COUNT
+
+def pulse_width(t_release, t_cmp):
+    """Release (PRE_N rising) to the comparator's rising edge, in seconds."""
+    if not (math.isfinite(t_release) and math.isfinite(t_cmp)):
+        raise MeasureError("edge time is not finite")
+    if t_cmp <= t_release:
+        raise MeasureError(f"comparator edge at {t_cmp:g} s is not after release at {t_release:g} s")
+    return t_cmp - t_release
+
+
+def count_from_levels(levels, vdd):
+    """Counter value from its bit levels in volts, least significant bit first."""
+    if not levels:
+        raise MeasureError("no count bits")
+    count = 0
+    for bit, level in enumerate(levels):
+        if level > 0.8 * vdd:
+            count |= 1 << bit
+        elif level >= 0.2 * vdd:
+            raise MeasureError(f"count bit {bit} sits at {level:.3f} V, between the rails")
+    return count
+
+
+def count_error(count, width, fclk):
+    """Counter value less the analog pulse width in clock periods."""
+    return count - width * fclk
+
+
+# TEMPERATURE READING
+# ln(width) is taken as linear in 1/T, so two points fix gain and offset.
+
+def fit_trim(t1_c, width1, t2_c, width2):
+    if t1_c == t2_c:
+        raise MeasureError("trim points at the same temperature")
+    if width1 <= 0 or width2 <= 0:
+        raise MeasureError("trim width is not positive")
+    x1 = 1.0 / (t1_c + KELVIN)
+    x2 = 1.0 / (t2_c + KELVIN)
+    gain = (math.log(width1) - math.log(width2)) / (x1 - x2)
+    offset = math.log(width1) - gain * x1
+    if gain <= 0:
+        raise MeasureError("width does not fall with temperature")
+    return offset, gain
+
+
+def read_temperature(trim, width):
+    offset, gain = trim
+    if width <= 0:
+        raise MeasureError("width is not positive")
+    return gain / (math.log(width) - offset) - KELVIN
+
+
+def trim_error(widths, t1_c, t2_c, read_at):
+    """Worst absolute reading error at the temperatures read_at, after trim at t1_c and t2_c.
+
+    widths maps temperature in C to pulse width in seconds.
+    """
+    for temp in (t1_c, t2_c, *read_at):
+        if temp not in widths:
+            raise MeasureError(f"no width at {temp} C")
+    trim = fit_trim(t1_c, widths[t1_c], t2_c, widths[t2_c])
+    return max(abs(read_temperature(trim, widths[temp]) - temp) for temp in read_at)
+
+
+def slope_per_c(width_low, width_high, step_c):
+    """d ln(width) / dT from two widths step_c apart; negative for this sensor."""
+    if width_low <= 0 or width_high <= 0 or step_c <= 0:
+        raise MeasureError("slope needs positive widths and step")
+    slope = math.log(width_high / width_low) / step_c
+    if slope >= 0:
+        raise MeasureError("width does not fall with temperature")
+    return slope
+
+
+def c_per_count(width_low, width_high, step_c, fclk):
+    """Temperature step of one clock count, from widths step_c apart."""
+    counts = (width_low - width_high) * fclk
+    if counts <= 0:
+        raise MeasureError("width does not fall with temperature")
+    return step_c / counts
+
+
+def worst_shift_c(width_ref, widths, slope):
+    """Largest reading shift in C of any width against width_ref."""
+    if not widths:
+        raise MeasureError("no widths to compare")
+    if width_ref <= 0 or any(width <= 0 for width in widths):
+        raise MeasureError("width is not positive")
+    return max(abs(math.log(width / width_ref) / slope) for width in widths)
+
+
+def spread_c(widths, slope):
+    """Reading spread in C across a set of widths: largest less smallest."""
+    if len(widths) < 2:
+        raise MeasureError("a spread needs two widths")
+    if any(width <= 0 for width in widths):
+        raise MeasureError("width is not positive")
+    logs = [math.log(width) for width in widths]
+    return (max(logs) - min(logs)) / abs(slope)

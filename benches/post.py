@@ -1,0 +1,165 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+from measure import (
+    MeasureError,
+    c_per_count,
+    count_error,
+    count_from_levels,
+    figure,
+    pulse_width,
+    read_figures,
+    read_temperature,
+    slope_per_c,
+    spread_c,
+    trim_error,
+    worst_shift_c,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+COUNT_BITS = 20
+TRIM_READ_AT = (0, 25, 55, 90)
+TRIM_TEMPS = (0, 25, 55, 85, 90)
+RIPPLE_PHASES = 4
+
+# Cycles that the logic adds to the pulse, worst case: two flag synchroniser
+# stages, one to open the gate, one to start, two comparator synchroniser
+# stages, one to stop and one for the sampling phase.
+LOGIC_OVERHEAD_CYCLES = 8
+
+
+def precharge_cycles():
+    source = (ROOT / "rtl" / "hoist_ctrl.sv").read_text()
+    match = re.search(r"PRECHARGE_CYCLES\s*=\s*(\d+)", source)
+    if not match:
+        raise MeasureError("PRECHARGE_CYCLES not found in hoist_ctrl.sv")
+    return int(match.group(1))
+
+
+def width(figures, label):
+    return pulse_width(figure(figures, f"release_{label}"), figure(figures, f"cmp_{label}"))
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def sensor(figures):
+    vdd = figure(figures, "supply")
+    fclk = figure(figures, "fclk")
+    levels = [figure(figures, f"bit_{bit}") for bit in range(COUNT_BITS)]
+    count = count_from_levels(levels, vdd)
+    pulse = width(figures, "run")
+    emit("count", count)
+    emit("width_us", pulse * 1e6)
+    emit("count_error", count_error(count, pulse, fclk))
+    emit("precharge_mv", precharge_mv(figures, "run"))
+    flags = {name: count_from_levels([figure(figures, f"{name}_level")], vdd)
+             for name in ("valid", "error", "overflow")}
+    emit("flag_faults", (1 - flags["valid"]) + flags["error"] + flags["overflow"])
+    latency = (figure(figures, "valid_run") - figure(figures, "request_run")) * fclk
+    emit("overhead_cycles", latency - pulse * fclk - precharge_cycles())
+
+
+def precharge_mv(figures, label):
+    return (figure(figures, f"vref_{label}") - figure(figures, f"sense_{label}")) * 1e3
+
+
+def trim(figures):
+    t1 = figure(figures, "trim_t1")
+    t2 = figure(figures, "trim_t2")
+    widths = {temp: width(figures, f"t{temp}") for temp in TRIM_TEMPS}
+    for temp, pulse in widths.items():
+        emit(f"width_{temp}c_us", pulse * 1e6)
+    emit("error_c", trim_error(widths, t1, t2, TRIM_READ_AT))
+    # Untrimmed: the sample's 55 C width read through the map of the typical
+    # corner without mismatch, whose spread over samples is the figure of interest.
+    emit("untrimmed_c", read_temperature(nominal_map(), widths[55]) - 55)
+
+
+def nominal_map():
+    path = ROOT / "benches" / "nominal_map.txt"
+    try:
+        figures = read_figures(path.read_text())
+    except OSError:
+        raise MeasureError(f"{path.name} is missing; run make nominal")
+    return figure(figures, "offset"), figure(figures, "gain")
+
+
+def resolution(figures):
+    fclk = figure(figures, "fclk")
+    hot = width(figures, "t90")
+    hotter = width(figures, "t91")
+    emit("width_90c_us", hot * 1e6)
+    emit("c_per_count", c_per_count(hot, hotter, 1.0, fclk))
+
+
+def supply(figures):
+    slope = slope_per_c(width(figures, "nominal"), width(figures, "warmer"), 1.0)
+    widths = [width(figures, label) for label in ("low", "nominal", "high")]
+    for label, pulse in zip(("low", "nominal", "high"), widths):
+        emit(f"width_{label}_us", pulse * 1e6)
+    emit("shift_c", spread_c(widths, slope))
+
+
+def ripple(figures):
+    clean = width(figures, "clean")
+    slope = slope_per_c(clean, width(figures, "warmer"), 1.0)
+    rippled = [width(figures, f"phase{phase}") for phase in range(RIPPLE_PHASES)]
+    emit("width_clean_us", clean * 1e6)
+    emit("shift_c", worst_shift_c(clean, rippled, slope))
+
+
+def conversion(figures):
+    fclk = figure(figures, "fclk")
+    pulse = width(figures, "run")
+    cycles = precharge_cycles() + LOGIC_OVERHEAD_CYCLES
+    emit("width_ms", pulse * 1e3)
+    emit("precharge_mv", precharge_mv(figures, "run"))
+    emit("time_ms", (pulse + cycles / fclk) * 1e3)
+
+
+def power(figures):
+    rate = figure(figures, "rate_hz")
+    energy = figure(figures, "energy_conversion")
+    busy = figure(figures, "time_conversion")
+    idle = figure(figures, "power_idle")
+    period = 1.0 / rate
+    if busy <= 0 or busy >= period:
+        raise MeasureError(f"conversion of {busy:g} s does not fit a {period:g} s frame")
+    if energy <= 0 or idle < 0:
+        raise MeasureError("negative energy or idle power")
+    emit("analog_uw", (energy + idle * (period - busy)) * rate * 1e6)
+    emit("analog_idle_uw", idle * 1e6)
+
+
+BENCHES = {
+    "sensor": sensor,
+    "trim": trim,
+    "resolution": resolution,
+    "supply": supply,
+    "ripple": ripple,
+    "conversion": conversion,
+    "power": power,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        BENCHES[argv[1]](read_figures(log.read_text()))
+    except (OSError, MeasureError) as failure:
+        print(f"post.py {argv[1]}: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

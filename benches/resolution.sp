@@ -1,0 +1,25 @@
+hoist-therm resolution: analog pulse widths at 90 and 91 C
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/drivers.inc
+.include $ROOT/design/hoist_sensor.spice
+.csparam fclk={fclk}
+
+.control
+set num_threads=1
+let half = supply / 2
+let stop_level = supply * 0.9
+echo "fclk = $&fclk"
+
+foreach celsius 90 91
+  reset
+  option temp=$celsius
+  save v(pre_n) v(cmp)
+  stop when time > $&t_release when v(cmp) > $&stop_level
+  tran 1n 60m
+  meas tran release_t$celsius when v(pre_n)=$&half rise=1
+  meas tran cmp_t$celsius when v(cmp)=$&half rise=1 from=$&t_release
+  delete all
+  destroy all
+end
+.endc
+.end

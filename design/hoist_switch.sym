@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -30 40 -30 {}
+L 4 40 -30 40 30 {}
+L 4 40 30 -40 30 {}
+L 4 -40 30 -40 -30 {}
+L 4 -60 0 -40 0 {}
+L 4 0 -50 0 -30 {}
+L 4 0 30 0 50 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=PRE_N dir=in}
+B 5 -2.5 -52.5 2.5 -47.5 {name=VREF dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=SENSE dir=inout}
+T {PRE_N} -37.5 -5 0 0 0.2 0.2 {}
+T {VREF} 5 -47.5 0 0 0.2 0.2 {}
+T {SENSE} 5 32.5 0 0 0.2 0.2 {}
+T {@symname} -35 -25 0 0 0.2 0.2 {}
+T {@name} 45 -27.5 0 0 0.2 0.2 {}
