@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(patsubst design/%.sch,build/xschem/%.spice,$(wildcard design/*.sch))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all build netlist rtl blocks typ check clean
+.PHONY: all build netlist rtl blocks typ nominal check clean
 
 all: build
 
@@ -42,12 +42,20 @@ build/rtl/hoist_cosim.vvp: $(RTL) rtl/hoist_cosim.sv
 typ: build
 	signoff sim signoff/hoist_therm.toml sensor --corner tt | tr ',' '\n' | grep -E 'width_us|count='
 
+# NOMINAL MAP
+# The untrimmed reading uses the typical corner's map without mismatch.
+nominal: build
+	signoff sim signoff/hoist_therm.toml trim --corner tt --samples 0
+	python3 benches/nominal.py
+
 # TESTS
 check: build
 	python3 -m pytest -q tests
 
 # BLOCK BENCHES
 # One run folder a bench. The deck includes corner.spice, which loads the kit and the leaf netlists.
+# ngspice runs in the kit's HSPICE compatibility mode, as sign-off does, since
+# the ss, 0 C width moved by 6% without it.
 blocks: $(BLOCK_BENCHES:%=bench-%)
 
 bench-%: benches/blocks/%.sp $(DRAWN)
@@ -55,6 +63,7 @@ bench-%: benches/blocks/%.sp $(DRAWN)
 	@{ sh benches/corner.sh $(CORNER) $(MISMATCH); echo '.include $(STDCELLS)'; \
 	   for n in $(DRAWN); do echo ".include $(CURDIR)/$$n"; done; } \
 	  >build/blocks/$*-$(CORNER)/corner.spice
+	@echo 'set ngbehavior=hsa' >build/blocks/$*-$(CORNER)/.spiceinit
 	cd build/blocks/$*-$(CORNER) && ngspice -b $(CURDIR)/$< >run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '^[A-Za-z_0-9]+ = ' build/blocks/$*-$(CORNER)/run.log | sed 's/^/$* $(CORNER): /'
 

@@ -55,9 +55,10 @@ meas tran request_run when v(request_pin)=$&half rise=1
 meas tran release_run when v(pre_n)=$&half rise=1 from=600n
 meas tran cmp_run when v(cmp)=$&half rise=1 from=$&release_run
 meas tran valid_run when v(valid)=$&half rise=1
-meas tran precharge_edge when v(pre_n)=$&low_level rise=1 from=600n
-meas tran sense_run find v(xsensor.sense) at=$&precharge_edge
-meas tran vref_run find v(vref) at=$&precharge_edge
+* 5 ns ahead of release, before the buffer's edge kicks VREF and SENSE
+let settled = release_run - 5e-9
+meas tran sense_run find v(xsensor.sense) at=$&settled
+meas tran vref_run find v(vref) at=$&settled
 let tail = length(time) - 1
 let final_valid = v(valid)[tail]
 let final_error = v(error)[tail]

@@ -29,7 +29,7 @@ foreach label low nominal high warmer
   let stop_level = supply * 0.9
   save v(pre_n) v(cmp)
   stop when time > $&t_release when v(cmp) > $&stop_level
-  tran 1n 60m
+  tran 1u 60m 0 1u
   meas tran release_$label when v(pre_n)=$&half rise=1
   meas tran cmp_$label when v(cmp)=$&half rise=1 from=$&t_release
   delete all

@@ -17,7 +17,7 @@ foreach celsius 0 25 55 85 90
   option temp=$celsius
   save v(pre_n) v(cmp)
   stop when time > $&t_release when v(cmp) > $&stop_level
-  tran 1n 60m
+  tran 1u 60m 0 1u
   meas tran release_t$celsius when v(pre_n)=$&half rise=1
   meas tran cmp_t$celsius when v(cmp)=$&half rise=1 from=$&t_release
   delete all

@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import post  # noqa: E402
+from measure import MeasureError, read_figures  # noqa: E402
+
+VDD = 1.8
+
+
+def sensor_log(count=201, width=10e-6, valid=VDD, error=0.0):
+    lines = [
+        "fclk = 2e7",
+        f"supply = {VDD}",
+        "request_run = 5.005e-7",
+        "release_run = 3.8e-6",
+        f"cmp_run = {3.8e-6 + width}",
+        f"valid_run = {3.8e-6 + width + 1.5e-7}",
+        "sense_run = 0.9995",
+        "vref_run = 1.0",
+        f"valid_level = {valid}",
+        f"error_level = {error}",
+        "overflow_level = 0",
+    ]
+    lines += [f"bit_{bit} = {VDD if (count >> bit) & 1 else 0.0}" for bit in range(20)]
+    return "\n".join(lines)
+
+
+def printed(capsys):
+    return {name: values[0] for name, values in read_figures(capsys.readouterr().out).items()}
+
+
+def test_sensor_known_answer(capsys):
+    post.sensor(read_figures(sensor_log()))
+    figures = printed(capsys)
+    assert figures["count"] == 201
+    assert figures["width_us"] == pytest.approx(10.0)
+    assert figures["count_error"] == pytest.approx(1.0)
+    assert figures["precharge_mv"] == pytest.approx(0.5)
+    assert figures["flag_faults"] == 0
+
+
+def test_sensor_flags_error(capsys):
+    post.sensor(read_figures(sensor_log(error=VDD)))
+    assert printed(capsys)["flag_faults"] == 1
+
+
+def test_sensor_missing_bit_fails():
+    text = "\n".join(line for line in sensor_log().splitlines() if not line.startswith("bit_7 "))
+    with pytest.raises(MeasureError):
+        post.sensor(read_figures(text))
+
+
+def test_conversion_adds_logic_cycles(capsys):
+    text = "fclk = 2e7\nrelease_run = 3.3e-6\ncmp_run = 10.0033e-3\nsense_run = 1.0\nvref_run = 1.0\n"
+    post.conversion(read_figures(text))
+    cycles = post.precharge_cycles() + post.LOGIC_OVERHEAD_CYCLES
+    assert printed(capsys)["time_ms"] == pytest.approx(10.0 + cycles / 2e7 * 1e3)
+
+
+def test_power_known_answer(capsys):
+    # 10 nJ a conversion of 1 ms, 100 nW idle, 20 conversions a second
+    text = "rate_hz = 20\nenergy_conversion = 1e-8\ntime_conversion = 1e-3\npower_idle = 1e-7\n"
+    post.power(read_figures(text))
+    assert printed(capsys)["analog_uw"] == pytest.approx((1e-8 + 1e-7 * 0.049) * 20 * 1e6)
+
+
+def test_power_conversion_longer_than_frame_fails():
+    text = "rate_hz = 20\nenergy_conversion = 1e-8\ntime_conversion = 0.06\npower_idle = 1e-7\n"
+    with pytest.raises(MeasureError):
+        post.power(read_figures(text))
+
+
+def test_resolution_known_answer(capsys):
+    text = "fclk = 2e7\nrelease_t90 = 0\ncmp_t90 = 10e-6\nrelease_t91 = 0\ncmp_t91 = 9.6e-6\n"
+    post.resolution(read_figures(text))
+    assert printed(capsys)["c_per_count"] == pytest.approx(0.125)
+
+
+def test_post_without_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "sensor"]) == 1
+
+
+def test_post_unknown_bench_fails():
+    assert post.main(["post.py", "nokit"]) == 2
