@@ -20,7 +20,8 @@ tran 1u 60m 0 1u
 meas tran release_run when v(pre_n)=$&half rise=1
 meas tran cmp_run when v(cmp)=$&half rise=1 from=$&t_release
 let drawn = v(sensor_vdd) * i(vmeter) - v(vref) * i(vreference)
-meas tran energy_conversion integ drawn from=$&t_start to=$&cmp_run
+meas tran energy integ drawn from=$&t_start to=$&cmp_run
+echo "energy_conversion = $&energy"
 let busy = cmp_run - t_start
 echo "time_conversion = $&busy"
 delete all
@@ -34,9 +35,13 @@ save v(sensor_vdd) v(vref) i(vmeter) i(vreference) i(vmeter_bias)
 tran 1u 1m
 let drawn = v(sensor_vdd) * i(vmeter) - v(vref) * i(vreference)
 let vref_current = -i(vreference)
-meas tran power_idle avg drawn from=0.5m to=1m
-meas tran idle_vdd_current avg i(vmeter) from=0.5m to=1m
-meas tran idle_vref_current avg vref_current from=0.5m to=1m
-meas tran idle_bias_current avg i(vmeter_bias) from=0.5m to=1m
+meas tran idle_power avg drawn from=0.5m to=1m
+meas tran idle_vdd avg i(vmeter) from=0.5m to=1m
+meas tran idle_vref avg vref_current from=0.5m to=1m
+meas tran idle_bias avg i(vmeter_bias) from=0.5m to=1m
+echo "power_idle = $&idle_power"
+echo "idle_vdd_current = $&idle_vdd"
+echo "idle_vref_current = $&idle_vref"
+echo "idle_bias_current = $&idle_bias"
 .endc
 .end
