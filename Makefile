@@ -49,8 +49,10 @@ nominal: build
 	python3 benches/nominal.py
 
 # TESTS
+# Unit tests of the measurement code, then every block bench at typical.
 check: build
 	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory blocks CORNER=tt
 
 # BLOCK BENCHES
 # One run folder a bench. The deck includes corner.spice, which loads the kit and the leaf netlists.

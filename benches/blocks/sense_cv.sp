@@ -21,8 +21,20 @@ VSENSE sense 0 dc 1.0 ac 1
 xswitch pre_n vref sense hoist_switch
 xcap sense 0 hoist_cap
 xarray sense 0 hoist_array
-* Comparator input and wiring, an estimate until the core is drawn.
-CCMP sense 0 5f
+* Wiring estimate as in hoist_sensor.spice, until the core is drawn.
+CWIRE sense 0 3f
+
+* COMPARATOR, ENABLED
+* Its input pair is a large share of the node. MID comes from 0.5 V through
+* the divider's Thevenin resistance, and a kit nfet mirror sinks IBIAS.
+VMID mid_source 0 0.5
+RMID mid_source mid 250k
+xenable vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+IREF vdd sink_gate 1u
+xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink ibias sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcomparator mid sense en ibias cmp vdd 0 hoist_comparator
+xload cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1

@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix.
+
+Circuits
+--------
+
+- **Divider settling.** The first divider used res_high_po_0p69 strips of 64 um and settled in 52 to 68 ns after EN. The strip's capacitance to substrate grows with width squared at fixed resistance. Strips of 0.35 um by 30 um settle in 16 to 24 ns.
+- **Comparator idle clamp.** Clamping the OTA output to VDD in idle let the input pfet conduct in reverse from OUT into the tail and drew 16 uA. OUT is now clamped to VSS, and the gain stage's output is held high, so CMP sits low in idle.
+- **Early trip.** An lvt gain-stage device of 1/1 against a 1/8 load tripped below the load's knee, and CMP rose 150 ns (about 7 mV) before the crossing at ff, 90 C. A 3/6 load and a 0.5/0.5 gain device put the trip above the knee.
+- **Output inverter leakage.** At L = 0.15 the output inverter leaked 45 nA at ff, 90 C in idle. L = 0.35 brings it to 1 nA.
+- **Slow load.** A 4/8 mirror load put up to 70 fF of gate charge on the OTA output and pushed the ff, 90 C delay past 100 ns. The load stays at 3/6.
+- **Hysteresis latch-up.** A pfet feeding the gain stage's output back to the OTA output latched CMP high at enable, because that node floats while the bias comes up. It was removed.
+- **Precharge drop at ff, 90 C.** The minimum switch leaves 0.245 mV across its 16.6 kOhm on-resistance while the array draws 14.7 nA, above the plan's 0.1 mV. A wider switch trades this against charge injection (1.9 mV at W = 1 um), so the minimum size stays, and the drop is a fixed offset of about 5 ns on a 14.6 us pulse.
+
+Benches and simulation
+----------------------
+
+- **Doubled clock edges.** The adc_bridge of the co-simulation had a band between in_low and in_high, which reaches Verilog as x. Each clock edge then gave two posedges (0 to x and x to 1), and precharge lasted 32 cycles. The bridge now has one threshold at half the supply.
+- **Transients of minutes.** ``tran 1n 60m`` also caps the time step at 1 ns, and a 0 C discharge ran for over four minutes. The decks now give ``tran 1u 60m 0 1u``.
+- **Breakpoints of an idle ripple source.** The supply's pulse source set a breakpoint at every edge of a 1 MHz period even at zero amplitude, and a 0 C discharge took 325,000 time points. Its period now stretches to a second unless a bench sets a ripple.
+- **Compatibility mode.** Block benches run by make loaded the kit without ngspice's HSPICE compatibility mode, which sign-off sets, and the ss, 0 C width differed by 6% (10.74 against 11.43 ms). The Makefile now writes a .spiceinit with ``ngbehavior=hsa`` into every block-bench folder. Under that mode the width moved by under 0.01% between gear and trapezoidal integration, tolerances of 1e-3 and 1e-5, and maximum steps of 1 and 0.1 us.
+- **Ringing at long steps.** With trapezoidal integration and a 1 us maximum step, SENSE rang after precharge and ended 0.35 mV above VREF in the discharge block bench. Gear integration damps it, and the precharge figures come from a separate short transient with a 1 ns maximum step.
+- **Kick in the precharge figure.** SENSE and VREF were first sampled where PRE_N crossed 10% of the supply. The buffer's edge had already kicked VREF through the switch's overlap capacitance, and the figure read 2.8 mV. Both are now sampled 5 ns before release.
+- **Temperature in a deck.** Sign-off refuses a deck whose analysis runs at another temperature than its row. The trim bench needs five temperatures in one sample, so it is a command that builds its deck on sign-off's header.
+- **Lost vectors and settings.** ``reset`` clears ``option temp`` and ``option gmin`` set in the control block, and after ``alterparam`` it also drops vectors made by ``let``. The decks set the temperature after each reset and read their levels again from ``.csparam`` values. ``source`` of a control script loads it as a new, empty circuit, so each deck keeps its own loop.
+- **Measure lines.** ngspice prints ``integ`` and ``avg`` measures with their window after the value, which the measurement code does not read as a figure. The power deck echoes those values under their own names.
+- **Time step too small in the co-simulation.** The tt, 27 C sensor run stopped at 0.49 ms with a time step of 1e-21 s on the ground source under trapezoidal integration and a 1 ns maximum step. It has run through since the options changed to gear with tighter tolerances, and the cause was not isolated further.
