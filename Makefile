@@ -40,7 +40,7 @@ build/rtl/hoist_cosim.vvp: $(RTL) rtl/hoist_cosim.sv
 
 # WHOLE SENSOR AT TYPICAL
 typ: build
-	signoff sim signoff/hoist_therm.toml sensor --corner tt | tr ',' '\n' | grep -E 'width_us|count='
+	signoff sim signoff/hoist_therm.toml sensor --corner tt --at temp=27 | tr ',' '\n' | grep -E 'width_us|count='
 
 # NOMINAL MAP
 # The untrimmed reading uses the typical corner's map without mismatch.
