@@ -39,8 +39,12 @@ build/rtl/hoist_cosim.vvp: $(RTL) rtl/hoist_cosim.sv
 	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $^
 
 # WHOLE SENSOR AT TYPICAL
+# signoff sim shortens its summary line, so the figures are read from the run's post log.
+TYP_RUN := build/signoff/hoist_therm.sim.sensor/spec/sensor/tt_temp_27.0
+
 typ: build
-	signoff sim signoff/hoist_therm.toml sensor --corner tt --at temp=27 | tr ',' '\n' | grep -E 'width_us|count='
+	signoff sim signoff/hoist_therm.toml sensor --corner tt --at temp=27 >build/typ.log
+	@grep -E '^(width_us|count) = ' $(TYP_RUN)/post.log
 
 # NOMINAL MAP
 # The untrimmed reading uses the typical corner's map without mismatch.
