@@ -139,7 +139,6 @@ def power(figures):
 
 BENCHES = {
     "sensor": sensor,
-    "trim": trim,
     "resolution": resolution,
     "supply": supply,
     "ripple": ripple,
