@@ -10,11 +10,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(patsubst design/%.sch,build/xschem/%.spice,$(wildcard design/*.sch))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all build netlist rtl blocks typ nominal check clean
+.PHONY: all build netlist rtl layout blocks typ nominal sweep check clean
 
 all: build
 
-build: netlist rtl
+build: netlist rtl build/layout/hoist_core.gds
 
 # XSCHEM NETLISTS
 # xschem wants a writable ~/.xschem, and undo in memory keeps parallel runs apart.
@@ -25,6 +25,27 @@ build/xschem/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# DRAWN CORE
+# The Magic script reads every size from the leaf netlists. DRC, LVS and
+# extraction are sign-off's own, on the core's configuration.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+
+build/layout/hoist_core.gds: layout/hoist_core.tcl $(NETLISTS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hoist_core.tcl >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+build/extracted/hoist_core.spice: build/layout/hoist_core.gds
+	signoff extract signoff/hoist_core.toml hoist_core
+
+layout: build/layout/hoist_core.gds bench-sense_cv
+	python3 layout/shield_check.py build/layout/hoist_core.gds
+	signoff run signoff/hoist_core.toml --only drc,lvs,pex
+	signoff extract signoff/hoist_core.toml hoist_core
+	python3 layout/core_report.py --gds build/layout/hoist_core.gds \
+	  --netlist build/extracted/hoist_core.spice --sense-cv build/blocks/sense_cv-$(CONDITION)/run.log
 
 # LOGIC FOR THE CO-SIMULATION
 # The kit's functional cell models supply the clock gate.
@@ -52,6 +73,14 @@ nominal: build
 	signoff sim signoff/hoist_therm.toml trim --corner tt --samples 0
 	python3 benches/nominal.py
 
+# SWEEP
+# Readings against temperature at tt, ss and ff, recorded under doc/.
+TEMPS ?= 0:90:10
+NETLIST ?= schematic
+
+sweep: build $(if $(filter extracted,$(NETLIST)),build/extracted/hoist_core.spice)
+	python3 benches/sweep.py --temps $(TEMPS) --netlist $(NETLIST) --out doc/sweep_$(NETLIST).txt
+
 # TESTS
 # Unit tests of the measurement code, then every block bench at typical.
 check: build
@@ -59,19 +88,32 @@ check: build
 	$(MAKE) --no-print-directory blocks CORNER=tt
 
 # BLOCK BENCHES
-# One run folder a bench. The deck includes corner.spice, which loads the kit and the leaf netlists.
+# One run folder a bench and condition. The deck includes corner.spice, which
+# loads the kit and the leaf netlists and sets the corner's supply and
+# temperature; VDD, TEMP, RES and CAP move a corner off its own values.
 # ngspice runs in the kit's HSPICE compatibility mode, as sign-off does, since
 # the ss, 0 C width moved by 6% without it.
+VDD ?=
+TEMP ?=
+RES ?=
+CAP ?=
+CONDITION := $(CORNER)$(if $(VDD),-$(VDD)v)$(if $(TEMP),-$(TEMP)c)$(if $(RES),-res$(RES))$(if $(CAP),-cap$(CAP))
+CORNER_ARGS := $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) \
+  $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
+
 blocks: $(BLOCK_BENCHES:%=bench-%)
 
+# The offset bench prints a mismatch sigma, so it always runs with mismatch on.
+bench-comparator_offset: MISMATCH := 1
+
 bench-%: benches/blocks/%.sp $(DRAWN)
-	@rm -rf build/blocks/$*-$(CORNER) && mkdir -p build/blocks/$*-$(CORNER)
-	@{ sh benches/corner.sh $(CORNER) $(MISMATCH); echo '.include $(STDCELLS)'; \
+	@rm -rf build/blocks/$*-$(CONDITION) && mkdir -p build/blocks/$*-$(CONDITION)
+	@{ python3 benches/corner.py $(CORNER_ARGS) --mismatch $(MISMATCH) && echo '.include $(STDCELLS)' && \
 	   for n in $(DRAWN); do echo ".include $(CURDIR)/$$n"; done; } \
-	  >build/blocks/$*-$(CORNER)/corner.spice
-	@echo 'set ngbehavior=hsa' >build/blocks/$*-$(CORNER)/.spiceinit
-	cd build/blocks/$*-$(CORNER) && ngspice -b $(CURDIR)/$< >run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@grep -E '^[A-Za-z_0-9]+ = ' build/blocks/$*-$(CORNER)/run.log | sed 's/^/$* $(CORNER): /'
+	  >build/blocks/$*-$(CONDITION)/corner.spice
+	@echo 'set ngbehavior=hsa' >build/blocks/$*-$(CONDITION)/.spiceinit
+	cd build/blocks/$*-$(CONDITION) && ngspice -b $(CURDIR)/$< >run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^[A-Za-z_0-9]+ = ' build/blocks/$*-$(CONDITION)/run.log | sed 's/^/$* $(CONDITION): /'
 
 clean:
 	rm -rf build

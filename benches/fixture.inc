@@ -22,5 +22,5 @@ xsink sink_drain sink_gate VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 
 * SENSOR AND ITS LOAD
 * vmeter books the sensor's own supply current apart from the drivers.
 vmeter VDD sensor_vdd 0
-xsensor sensor_vdd VSS VREF IBIAS PRE_N EN CMP hoist_sensor
+xcore sensor_vdd VSS VREF IBIAS PRE_N EN CMP SENSE MID hoist_core
 xcmp_load CMP VSS VSS VDD VDD cmp_buffered sky130_fd_sc_hd__buf_1

@@ -23,6 +23,7 @@ COUNT_BITS = 20
 TRIM_READ_AT = (0, 25, 55, 90)
 TRIM_TEMPS = (0, 25, 55, 85, 90)
 RIPPLE_PHASES = 4
+MID_RATIO = 0.5
 
 # Cycles that the logic adds to the pulse, worst case: two flag synchroniser
 # stages, one to open the gate, one to start, two comparator synchroniser
@@ -69,6 +70,13 @@ def precharge_mv(figures, label):
     return (figure(figures, f"vref_{label}") - figure(figures, f"sense_{label}")) * 1e3
 
 
+def ratio_error_pct(mid, vref):
+    """MID against half of VREF, in percent; positive when MID sits high."""
+    if vref <= 0:
+        raise MeasureError(f"VREF at {vref:g} V")
+    return (mid / vref / MID_RATIO - 1) * 100
+
+
 def trim(figures):
     t1 = figure(figures, "trim_t1")
     t2 = figure(figures, "trim_t2")
@@ -96,6 +104,9 @@ def resolution(figures):
     hotter = width(figures, "t91")
     emit("width_90c_us", hot * 1e6)
     emit("c_per_count", c_per_count(hot, hotter, 1.0, fclk))
+    errors = [ratio_error_pct(figure(figures, f"mid_{label}"), figure(figures, f"vref_{label}"))
+              for label in ("t90", "t91")]
+    emit("mid_ratio_error_pct", max(abs(error) for error in errors))
 
 
 def supply(figures):

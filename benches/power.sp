@@ -1,7 +1,7 @@
 hoist-therm power: analog energy of one conversion and power in idle
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/drivers.inc
-.include $ROOT/design/hoist_sensor.spice
+.include $ROOT/design/hoist_core.spice
 .csparam rate_hz={rate_hz}
 .csparam t_start={t_start}
 

@@ -1,7 +1,7 @@
 hoist-therm ripple: pulse width with a square ripple on VDD at four phases
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/drivers.inc
-.include $ROOT/design/hoist_sensor.spice
+.include $ROOT/design/hoist_core.spice
 
 * CASES
 * The ripple passes the supply's 10 ohm source impedance. Its phase moves

@@ -1,6 +1,6 @@
 hoist-therm sensor: whole sensor co-simulated with its logic
 .include $ROOT/benches/fixture.inc
-.include $ROOT/design/hoist_sensor.spice
+.include $ROOT/design/hoist_core.spice
 .param supply={vdd}
 .csparam fclk={fclk}
 .csparam supply={supply}
@@ -47,17 +47,22 @@ let stop_level = supply * 0.9
 echo "fclk = $&fclk"
 echo "supply = $&supply"
 
-* The run ends once valid is up and busy has dropped again.
+* The run ends once valid is up and busy has dropped again. The clock's own
+* edges set the steps that the logic needs, so the step cap only keeps the
+* discharge between edges smooth, and only the measured nodes are kept.
 let low_level = supply * 0.1
+save v(request_pin) v(pre_n) v(cmp) v(sense) v(vref) v(valid) v(busy) v(error) v(overflow)
+save v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)
+save v(bit10) v(bit11) v(bit12) v(bit13) v(bit14) v(bit15) v(bit16) v(bit17) v(bit18) v(bit19)
 stop when v(valid) > $&stop_level when v(busy) < $&low_level
-tran 1n 60m
+tran 1n 60m 0 50n
 meas tran request_run when v(request_pin)=$&half rise=1
 meas tran release_run when v(pre_n)=$&half rise=1 from=600n
 meas tran cmp_run when v(cmp)=$&half rise=1 from=$&release_run
 meas tran valid_run when v(valid)=$&half rise=1
 * 5 ns ahead of release, before the buffer's edge kicks VREF and SENSE
 let settled = release_run - 5e-9
-meas tran sense_run find v(xsensor.sense) at=$&settled
+meas tran sense_run find v(sense) at=$&settled
 meas tran vref_run find v(vref) at=$&settled
 let tail = length(time) - 1
 let final_valid = v(valid)[tail]

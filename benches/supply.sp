@@ -1,7 +1,7 @@
 hoist-therm supply: pulse width at vdd_min, vdd and vdd_max
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/drivers.inc
-.include $ROOT/design/hoist_sensor.spice
+.include $ROOT/design/hoist_core.spice
 
 * CASES
 * The warmer case, 1 C up at the nominal supply, gives the local slope.

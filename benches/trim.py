@@ -9,11 +9,20 @@ from post import trim
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def deck(header, netlist):
-    """The trim deck behind sign-off's header and cell netlists."""
+def deck(header, netlist, temperatures=None, drop=()):
+    """The trim deck behind a header and cell netlists.
+
+    temperatures replaces the deck's own list, and lines naming a file in
+    drop are left out, for a netlist that already defines that cell.
+    """
     body = (ROOT / "benches" / "trim.sp").read_text().splitlines()
     lines = [body[0], f".include {header}", f".include {netlist}"]
-    lines += [line.replace("$ROOT", str(ROOT)) for line in body[1:]]
+    for line in body[1:]:
+        if any(name in line for name in drop):
+            continue
+        if temperatures is not None and line.strip().startswith("foreach celsius"):
+            line = "foreach celsius " + " ".join(f"{temp:g}" for temp in temperatures)
+        lines.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(lines) + "\n"
 
 

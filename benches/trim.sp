@@ -1,7 +1,7 @@
 hoist-therm trim: analog pulse widths at five temperatures for a two-point trim
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/drivers.inc
-.include $ROOT/design/hoist_sensor.spice
+.include $ROOT/design/hoist_core.spice
 .csparam trim_t1={trim_t1}
 .csparam trim_t2={trim_t2}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added case S1. Every number in the failing cases is a hand estimate from that reading. The last column names the run that now covers each case, and what the schematic gave there.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added case S1, and a third, of the drawn core, the model and the logic's flow and power, added cases D1 to D5. Every number in the failing cases is a hand estimate from that reading. The last column names the run that now covers each case, and what the schematic gave there.
 
 .. list-table::
    :header-rows: 1

@@ -74,10 +74,34 @@ def test_power_conversion_longer_than_frame_fails():
         post.power(read_figures(text))
 
 
+def resolution_log(mid90=0.5, mid91=0.5, vref=1.0):
+    return ("fclk = 2e7\nrelease_t90 = 0\ncmp_t90 = 10e-6\nrelease_t91 = 0\ncmp_t91 = 9.6e-6\n"
+            f"mid_t90 = {mid90}\nvref_t90 = {vref}\nmid_t91 = {mid91}\nvref_t91 = {vref}\n")
+
+
 def test_resolution_known_answer(capsys):
+    post.resolution(read_figures(resolution_log()))
+    figures = printed(capsys)
+    assert figures["c_per_count"] == pytest.approx(0.125)
+    assert figures["mid_ratio_error_pct"] == pytest.approx(0.0)
+
+
+def test_mid_ratio_error_known_answer(capsys):
+    # One strip of twenty moved across the tap: MID at 0.55 VREF is 10% high.
+    post.resolution(read_figures(resolution_log(mid90=0.55, mid91=0.55)))
+    assert printed(capsys)["mid_ratio_error_pct"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("mid90, mid91", [(0.5, 0.49), (0.49, 0.5)])
+def test_mid_ratio_error_takes_the_worst_in_either_order(capsys, mid90, mid91):
+    post.resolution(read_figures(resolution_log(mid90=mid90, mid91=mid91)))
+    assert printed(capsys)["mid_ratio_error_pct"] == pytest.approx(2.0)
+
+
+def test_mid_ratio_without_mid_fails():
     text = "fclk = 2e7\nrelease_t90 = 0\ncmp_t90 = 10e-6\nrelease_t91 = 0\ncmp_t91 = 9.6e-6\n"
-    post.resolution(read_figures(text))
-    assert printed(capsys)["c_per_count"] == pytest.approx(0.125)
+    with pytest.raises(MeasureError):
+        post.resolution(read_figures(text))
 
 
 def test_post_without_log_fails(tmp_path, monkeypatch):

@@ -3,13 +3,10 @@ hoist_comparator block bench
 .option gmin=1e-15
 
 * CORNER
-* The kit's oxide corner tells the process corner apart: thick at ss, thin at ff.
-.param slow={sw_tox_lv_corner > 4.2e-9}
-.param fast={sw_tox_lv_corner < 4.1e-9}
-.param vsupply={slow ? 1.62 : fast ? 1.98 : 1.8}
-.param tcorner={slow ? 0 : fast ? 90 : 27}
-* The temperature reaches .control as a node voltage.
-Vcorner corner_temp 0 {tcorner}
+* Supply and temperature come from corner.spice. The temperature reaches
+* .control as a node voltage.
+.param vsupply={corner_vdd}
+Vcorner corner_temp 0 {corner_temp}
 
 * SUPPLIES
 Vdda vdda 0 {vsupply}

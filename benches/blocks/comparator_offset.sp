@@ -3,13 +3,10 @@ hoist_comparator input offset
 .option gmin=1e-15
 
 * CORNER
-* The kit's oxide corner tells the process corner apart: thick at ss, thin at ff.
-.param slow={sw_tox_lv_corner > 4.2e-9}
-.param fast={sw_tox_lv_corner < 4.1e-9}
-.param vsupply={slow ? 1.62 : fast ? 1.98 : 1.8}
-.param tcorner={slow ? 0 : fast ? 90 : 27}
-* The temperature reaches .control as a node voltage.
-Vcorner corner_temp 0 {tcorner}
+* Supply and temperature come from corner.spice. The temperature reaches
+* .control as a node voltage.
+.param vsupply={corner_vdd}
+Vcorner corner_temp 0 {corner_temp}
 
 * SUPPLIES
 Vdda vdda 0 {vsupply}
@@ -35,6 +32,13 @@ xload cmp 0 0 vddd vddd loadout sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+
+* The kit draws no mismatch unless corner.spice turns it on, and a sigma
+* taken without it would be a number with no meaning.
+if corner_mismatch = 0
+  echo "comparator_offset: mismatch is off in corner.spice; run it with MISMATCH=1"
+  quit 1
+end
 op
 let temp_c = v(corner_temp)
 let vdd_op = v(vdda)

@@ -3,10 +3,9 @@ hoist discharge of the sense node
 .option gmin=1e-15
 .option method=gear
 
-* The model corner is read from the lvt threshold shift (tt 0, ss +, ff -),
-* so one deck picks its own supply, temperature and stop time.
-.csparam vth_shift={sw_vth0_sky130_fd_pr__nfet_01v8_lvt}
-.param vdd_v=1.8
+.param vdd_v={corner_vdd}
+.csparam vdd_min={vdd_min}
+.csparam vdd_max={vdd_max}
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd_v}
@@ -30,32 +29,29 @@ set num_threads=1
 save v(sense) v(vref) v(pre_n)
 
 * CORNER
-* Supply index 1, 2 and 3 stands for 1.62, 1.8 and 1.98 V.
-set cond = tt27
-set level = 2
-set celsius = 27
-set tstop = 2m
-if vth_shift > 0.001
-  set cond = ss0
-  set level = 1
-  set celsius = 0
+* Supply and temperature come from corner.spice. The stop time covers the
+* slowest process at that temperature.
+set vdd = "$&corner_vdd"
+set celsius = "$&corner_temp"
+set tstop = 100u
+if corner_temp < 60
+  set tstop = 2m
+end
+if corner_temp < 15
   set tstop = 30m
 end
-if vth_shift < -0.001
-  set cond = ff90
-  set level = 3
-  set celsius = 90
-  set tstop = 40u
-end
-let vdd_corner = 1.44 + 0.18 * $level
-set vdd = "$&vdd_corner"
 let tmax = $tstop / 5000
+let supplies = vector(3)
+let supplies[0] = vdd_min
+let supplies[1] = corner_vdd
+let supplies[2] = vdd_max
 
-* RELEASE AT EVERY SUPPLY
+* RELEASE AT EACH SUPPLY
+* Index 1 is vdd_min, 2 the corner's supply and 3 vdd_max.
 * Injection is the step at release, with the leakage ramp from 2 to 12 ns after it
 * extrapolated back to the release edge.
 foreach index 1 2 3
-  let supply = 1.44 + 0.18 * $index
+  let supply = supplies[$index - 1]
   alterparam vdd_v = $&supply
   reset
   option temp = $celsius
@@ -77,7 +73,7 @@ foreach index 1 2 3
   set settle_{$index} = "$&settle_ns"
   set precharge_{$index} = "$&precharge_mv"
   set injection_{$index} = "$&injection_mv"
-  if $index = $level
+  if $index = 2
     set precharge = "$&precharge_mv"
     set injection = "$&injection_mv"
   end
@@ -106,7 +102,6 @@ let width_gmin16_us = (t_mid_16 - t_release_16) * 1e6
 let gmin_shift_pct = (width_gmin16_us / $width - 1) * 100
 
 let injection_shift = $injection_3 - $injection_1
-echo "condition = $cond"
 echo "vdd_v = $vdd"
 echo "temp_c = $celsius"
 echo "settle_vddmax_ns = $settle_3"

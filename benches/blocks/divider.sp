@@ -24,20 +24,9 @@ cload mid vss 10f
 set num_threads=1
 
 * CORNER SETTINGS
-* The corner name is taken from the kit corner file that corner.spice includes.
-set corner = `grep -o 'corners/[a-z]*.spice' corner.spice | cut -c9-10`
-set ctemp = 27
-set cvdd = 1.8
-strcmp slow $corner ss
-strcmp fast $corner ff
-if $slow = 0
-  set ctemp = 0
-  set cvdd = 1.62
-end
-if $fast = 0
-  set ctemp = 90
-  set cvdd = 1.98
-end
+* Supply and temperature come from corner.spice.
+set ctemp = "$&corner_temp"
+set cvdd = "$&corner_vdd"
 
 * CASES
 * 1 corner, 2 at 0 C, 3 at 90 C, 4 and 5 at the VDD limits

@@ -2,9 +2,7 @@ hoist sense node capacitance against voltage
 .include corner.spice
 .option gmin=1e-15
 
-* The model corner is read from the lvt threshold shift (tt 0, ss +, ff -).
-.csparam vth_shift={sw_vth0_sky130_fd_pr__nfet_01v8_lvt}
-.param vdd_v=1.8
+.param vdd_v={corner_vdd}
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd_v}
@@ -21,7 +19,7 @@ VSENSE sense 0 dc 1.0 ac 1
 xswitch pre_n vref sense hoist_switch
 xcap sense 0 hoist_cap
 xarray sense 0 hoist_array
-* Wiring estimate as in hoist_sensor.spice, until the core is drawn.
+* Wiring estimate of the schematic; make layout prints the drawn figure.
 CWIRE sense 0 3f
 
 * COMPARATOR, ENABLED
@@ -43,18 +41,9 @@ set wr_vecnames
 save i(VSENSE)
 
 * CORNER
-set vdd = 1.8
-set celsius = 27
-if vth_shift > 0.001
-  set vdd = 1.62
-  set celsius = 0
-end
-if vth_shift < -0.001
-  set vdd = 1.98
-  set celsius = 90
-end
-alterparam vdd_v = $vdd
-reset
+* Supply and temperature come from corner.spice.
+set vdd = "$&corner_vdd"
+set celsius = "$&corner_temp"
 option temp = $celsius
 
 * C(V) BY SMALL SIGNAL AT EACH BIAS

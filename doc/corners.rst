@@ -1,0 +1,192 @@
+Corners, crossings and mismatch
+===============================
+
+The block benches take their condition from ``benches/corner.py``, which reads the corners of
+the locked limits and writes the kit's model set with ``corner_vdd``, ``corner_temp`` and
+``corner_mismatch`` as parameters. ``make blocks CORNER=ss`` runs every block bench at the slow
+corner's own supply and temperature, and ``VDD``, ``TEMP``, ``RES`` and ``CAP`` move a run off
+them. Every figure on this page comes from the leaf schematics (xschem netlists with junction
+areas), not from the drawn core.
+
+Crossing runs
+-------------
+
+We ran each block's shortest bench once at the crossings that the specification's ranges allow.
+The commands were run from the project's root, one condition at a time:
+
+.. code-block:: sh
+
+   make bench-discharge bench-divider bench-comparator CORNER=ss VDD=1.98
+   make bench-discharge bench-divider bench-comparator CORNER=ff VDD=1.62
+   make bench-discharge bench-divider bench-comparator CORNER=tt RES=high CAP=high
+   make bench-discharge bench-divider bench-comparator CORNER=tt RES=low CAP=low
+   make bench-discharge bench-divider bench-comparator CORNER=ss RES=low CAP=low
+   make bench-discharge bench-divider bench-comparator CORNER=ff RES=high CAP=high
+
+The discharge bench covers the switch, the array and the capacitor with a 5 fF stand-in for
+the comparator's input, so its width is shorter than the whole sensor's. The first three rows
+are the corners themselves, for comparison.
+
+.. list-table:: Switch, array and capacitor (bench discharge)
+   :header-rows: 1
+
+   * - Condition
+     - SENSE below VREF at release (mV)
+     - Injection (mV)
+     - Width to 0.5 V (us)
+   * - tt, 1.8 V, 27 C
+     - 0.0081
+     - 0.547
+     - 544.0
+   * - ss, 1.62 V, 0 C
+     - 0.001
+     - 0.387
+     - 8415.5
+   * - ff, 1.98 V, 90 C
+     - 0.234
+     - 0.823
+     - 10.17
+   * - ss, 1.98 V, 0 C
+     - 0.001
+     - 0.420
+     - 8416.5
+   * - ff, 1.62 V, 90 C
+     - 0.234
+     - 0.782
+     - 10.17
+   * - tt, res and cap high
+     - 0.0081
+     - 0.523
+     - 568.5
+   * - tt, res and cap low
+     - 0.0081
+     - 0.571
+     - 521.4
+   * - ss, res and cap low
+     - 0.001
+     - 0.422
+     - 7740
+   * - ff, res and cap high
+     - 0.234
+     - 0.750
+     - 11.13
+
+.. list-table:: Divider (bench divider)
+   :header-rows: 1
+
+   * - Condition
+     - Ratio error (%)
+     - Settling (ns)
+     - String (kOhm)
+   * - tt, 1.8 V, 27 C
+     - 0.013
+     - 19.5
+     - 616
+   * - ss, 1.62 V, 0 C
+     - 0.014
+     - 23.5
+     - 670
+   * - ff, 1.98 V, 90 C
+     - 0.014
+     - 15.7
+     - 563
+   * - ss, 1.98 V, 0 C
+     - 0.011
+     - 23.4
+     - 670
+   * - ff, 1.62 V, 90 C
+     - 0.017
+     - 15.5
+     - 563
+   * - tt, res and cap high
+     - 0.011
+     - 24.2
+     - 701
+   * - tt, res and cap low
+     - 0.015
+     - 14.6
+     - 526
+   * - ss, res and cap low
+     - 0.019
+     - 14.6
+     - 502
+   * - ff, res and cap high
+     - 0.011
+     - 25.5
+     - 752
+
+.. list-table:: Comparator (bench comparator)
+   :header-rows: 1
+
+   * - Condition
+     - Tail VSD at the crossing (V)
+     - Delay, 50 mV/us ramp (ns)
+     - OTA high level / gain-stage trip (V)
+   * - tt, 1.8 V, 27 C
+     - 0.896
+     - 100.4
+     - 0.889 / 0.572
+   * - ss, 1.62 V, 0 C
+     - 0.583
+     - 109.5
+     - 1.025 / 0.621
+   * - ff, 1.98 V, 90 C
+     - 1.273
+     - 49.3
+     - 0.689 / 0.501
+   * - ss, 1.98 V, 0 C
+     - 0.941
+     - 105.9
+     - 1.027 / 0.625
+   * - ff, 1.62 V, 90 C
+     - 0.915
+     - 51.9
+     - 0.687 / 0.496
+
+The comparator holds no resistor or capacitor of the kit, so the res and cap crossings leave
+its figures exactly as at the transistor corner, and they are not repeated.
+
+What we read from these runs:
+
+- No block stops working at a crossing. The switch settles SENSE to within 0.25 mV of VREF
+  everywhere, the ratio stays within 0.02% of one half, and the tail keeps at least 0.58 V
+  across it, against the 0.15 V that the pair needs.
+- The slow corner at vdd_max is the switch's weakest case in the plan. It gave the same
+  precharge and width as at vdd_min, because the switch's well sits on VREF, so VDD reaches the
+  switch only through the driver's edge.
+- The string falls to 502 kOhm at ss with res low, just above the 500 kOhm that the plan sets
+  for VREF's load. No specification row depends on it, so no row was added.
+- The fast corner with res and cap high lengthens the hot pulse from 10.2 to 11.1 us, which
+  helps resolution. The slow corner with them low shortens the cold pulse by 8%, which helps
+  conversion time. Neither case is a new worst, so the sign-off corners stand.
+
+Comparator offset
+-----------------
+
+``bench-comparator_offset`` always runs with the kit's mismatch on (the deck stops when
+``corner_mismatch`` is 0). Each figure is over 20 fixed seeds (1000 to 1019), with INM swept
+through MID at the corner's supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Shift of the trip from 1.62 to 1.98 V, worst sample (mV)
+   * - tt, 1.8 V, 27 C
+     - -1.26
+     - 2.68
+     - 0.039
+   * - ss, 1.62 V, 0 C
+     - -0.82
+     - 2.69
+     - 0.040
+   * - ff, 1.98 V, 90 C
+     - -4.33
+     - 2.66
+     - 0.101
+
+The sigma stays below the 3 mV that the pair was sized for. The mean is the systematic offset
+of the OTA, which the two-point trim takes out together with the leakage law. Commands:
+``make bench-comparator_offset CORNER=tt`` (and ``ss``, ``ff``).
