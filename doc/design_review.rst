@@ -76,4 +76,29 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Light from the scene adds photocurrent to the timed leakage. At about 1 W/m2 on 400 um of shared drains the extra current is about 16 pA, as large as the array's leakage at ss, 0 C. Every bench runs dark, so every row passes.
      - high
      - The drawn core must carry a continuous VSS metal shield over the array and switch, overlapping well past their edges, and an n-well ring around them to collect stray carriers, both inside hoist_core's DRC, LVS and extraction.
-     - Still open, because the core is not drawn. A conversion run at ss, 0 C with 16 pA added on SENSE gave 6.1 ms against 11.4 ms dark, a reading about 8 C hot (tt, 0 C: 3.5 against 4.9 ms).
+     - The drawn core has a met5 plate on VSS over the sensing group, the SENSE strap and the comparator, at least 10 um past every diffusion of the array and the switch, and a closed n-well ring on VDD around both. ``layout/shield_check.py``, run by ``make layout``, checks both on the GDS, and its tests cover a passing layout, a diffusion inside the margin, a broken ring and a missing layer. Light is not simulated. We estimate the photocurrent left under the plate at 1% of the unshielded 16 pA, from light scattered under the overhang and carriers from the lit substrate that cross the ring. The conversion bench on the extracted core at ss, 0 C gave 12.94 ms with 0.16 pA added on SENSE against 13.06 ms dark, a reading 0.12 C hot. With 1.6 pA it gave 11.99 ms (1.1 C), and unshielded with 16 pA 6.91 ms (8.3 C).
+   * - D1
+     - Model agreement on the drawn core. The drawn SENSE node adds 45 to 75 fF of wiring that the schematic lacks, so a model fed from leaf benches reads every pulse 10 to 17% short.
+     - high
+     - SENSE and MID are labelled pins of hoist_core, and the model will take C(V), I(V, T), offset and delay from the extracted core through them.
+     - ``make layout`` prints 47.2 fF of wiring on SENSE and 18.2 fF on MID from the extraction, against 402 fF for the whole node in the schematic's sense_cv bench at tt. The extracted pulse at tt, 27 C is 12.6% longer than the schematic's (844.9 against 750.1 us, bench sensor). The model row is open because the model is not built.
+   * - D2
+     - Planted faults once the core has its layout key. A schematic slip leaves the drawn core unchanged, so the array fault is not caught, and a layout fault that probes an unlabelled net crashes.
+     - high
+     - ``layout/hoist_core.tcl`` reads every size from the leaf netlists, and each fault's build remakes the netlists and the drawing. SENSE and MID are top-cell pins.
+     - ``signoff run ... --only faults`` on both configurations. The array fault (W = 10) fails conversion_time and conversion_core. The layout fault (the divider's VREF strap drawn over the whole first strip) fails LVS on the core and the mid_ratio row (5.3% against 0.2%). Drawing the array at 0.5 um fingers first shorted SENSE to VSS through an integer division of W by nf, which was mended.
+   * - D3
+     - The flow places conb_1 tie cells for flops with a constant D, and they break npc.2 beside some cells.
+     - medium
+     - No flop takes a constant D, and the flow's violations count the kit's KLayout deck.
+     - Open, because the flow is not built.
+   * - D4
+     - The comparator offset bench ran with the kit's mismatch off and printed a sigma of 4.6e-16 mV as if measured.
+     - medium
+     - The bench stops when ``corner_mismatch`` is 0, and make always runs it with mismatch on.
+     - ``make bench-comparator_offset`` at tt, ss and ff, 20 seeds each: mean -1.26, -0.82 and -4.33 mV, sigma 2.68, 2.69 and 2.66 mV (doc/corners.rst). With MISMATCH=0 forced on the command line the bench exits with an error.
+   * - D5
+     - Block benches inferred supply and temperature from the process corner, so a crossing measured the wrong condition.
+     - medium
+     - ``benches/corner.py`` writes the corner's supply and temperature from the locked limits, and VDD, TEMP, RES and CAP move them.
+     - ``make blocks CORNER=ss`` and ``ff``, and the six crossing runs in doc/corners.rst.

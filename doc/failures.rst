@@ -14,6 +14,15 @@ Circuits
 - **Hysteresis latch-up.** A pfet feeding the gain stage's output back to the OTA output latched CMP high at enable, because that node floats while the bias comes up. It was removed.
 - **Precharge drop at ff, 90 C.** The minimum switch leaves 0.245 mV across its 16.6 kOhm on-resistance while the array draws 14.7 nA, above the plan's 0.1 mV. A wider switch trades this against charge injection (1.9 mV at W = 1 um), so the minimum size stays, and the drop is a fixed offset of about 5 ns on a 14.6 us pulse.
 
+Layout
+------
+
+- **SENSE wiring.** The first drawn array put met1 on every drain finger, which gave 65 fF of wiring on SENSE. The drains now join in li above the row, with contacts over a fifth of each finger, and the array's share fell to 22 fF. The whole core has 47 fF of wiring on SENSE, which lengthens the tt, 27 C pulse by 12.6% against the schematic.
+- **Array at narrow fingers.** The planted array fault (W = 10, 0.5 um fingers) first drew a core whose SENSE was shorted to VSS, so the fault crashed instead of failing its row. Tcl divided the integer W by the integer nf, the finger's half width came out as 0, and the drain bar landed on the source contacts. The generator's outline at narrow fingers is also set by its gate contacts, so the diffusion sat off centre and met the guard ring, and contacts over a fifth of 0.5 um did not fit. The division is now in floating point, each device is centred on its own diffusion, the ring follows the gate row as drawn, and contacts cover at least 0.34 um.
+- **Strips lost their resistor marker.** Running Magic's ``drc style drc(full)`` before ``gds write`` left the RPM layer out of the GDS, the strips extracted as res_generic_po and LVS failed. The script does not change the DRC style.
+- **Notch in a met3 corner.** Two EN wires that met end to end on met3 left a notch under the minimum width (met3.1). Each now runs half its width past the corner.
+- **Comparator delay on the drawn core.** OUT carries about 8 fF of wiring in the drawn comparator, and the delay on the fast ramp rose from 101 to 158 ns at tt. The extra 57 ns is a fixed offset that the trim takes out, against 845 us of pulse at tt, 27 C, so the layout was left as it is.
+
 Benches and simulation
 ----------------------
 
@@ -27,3 +36,10 @@ Benches and simulation
 - **Lost vectors and settings.** ``reset`` clears ``option temp`` and ``option gmin`` set in the control block, and after ``alterparam`` it also drops vectors made by ``let``. The decks set the temperature after each reset and read their levels again from ``.csparam`` values. ``source`` of a control script loads it as a new, empty circuit, so each deck keeps its own loop.
 - **Measure lines.** ngspice prints ``integ`` and ``avg`` measures with their window after the value, which the measurement code does not read as a figure. The power deck echoes those values under their own names.
 - **Time step too small in the co-simulation.** The tt, 27 C sensor run stopped at 0.49 ms with a time step of 1e-21 s on the ground source under trapezoidal integration and a 1 ns maximum step. It has run through since the options changed to gear with tighter tolerances, and the cause was not isolated further.
+- **make typ over a minute.** ``make typ`` took 3 min 37 s on the schematic and 6 min 18 s on the extracted core, against a target of one minute. We tried three things, each on the tt, 27 C sensor run:
+
+  - A 25 ns and then a 50 ns cap on the step, with only the measured nodes saved. CPU fell from 3 min 41 s to 1 min 32 s on the schematic, with the count (15005) and the width (750.149 us) unchanged. The deck keeps this.
+  - Looser tolerance (reltol 1e-3) and trapezoidal integration, on 100 us of the extracted core. The time points went from 60,848 to 59,934 and 60,444, with no gain.
+  - The counter bits left unbridged, and 2 ns clock edges. Neither gained time, and the slower edge moved the width by 49 ns, a whole count.
+
+  The cause is the bench clock. Each period has four breakpoints, and ngspice restarts its step after each, so a period takes about 30 time points whatever the tolerances. The extracted core has 138 devices (80 array fingers), which cost 0.23 ms of model evaluation a Newton iteration. Under a minute would need a clock without analog edges, which the benches' rule of real edges through a source impedance excludes, so the miss stays listed in signoff/pending.

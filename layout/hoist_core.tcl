@@ -78,6 +78,21 @@ proc instance_box {instance} {
     return [lmap value [box values] {expr {$value / 200.0}}]
 }
 
+# Via stack between two metals, each cut with 0.1 um of metal around it.
+proc via_stack {x y from to} {
+    set metals {m1 m2 m3 m4 m5}
+    set vias {via1 via2 via3 via4}
+    set sizes {0.26 0.28 0.32 1.18}
+    for {set level [expr {$from - 1}]} {$level < $to - 1} {incr level} {
+        set half [expr {[lindex $sizes $level] / 2.0}]
+        foreach metal [lrange $metals $level [expr {$level + 1}]] {
+            paint_box $metal [expr {$x - $half - 0.1}] [expr {$y - $half - 0.1}] \
+                [expr {$x + $half + 0.1}] [expr {$y + $half + 0.1}]
+        }
+        paint_box [lindex $vias $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 # KIT DEVICES
 # A MOS is drawn from the kit's generator with the netlist's total W split
 # into nf fingers; extra generator options may follow.
@@ -128,18 +143,6 @@ proc sense_ring {x1 y1 x2 y2 tap contact} {
         paint_box $contact {*}$cut
         paint_box mcon {*}$cut
     }
-}
-
-# Square via of the drawn size with 0.1 um of metal below and above it.
-proc sense_via {via x y} {
-    set size [dict get {via1 0.26 via2 0.28 via3 0.32 via4 1.18} $via]
-    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $via]
-    set half [expr {$size / 2.0 + 0.1}]
-    foreach metal $metals {
-        paint_box $metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    set half [expr {$size / 2.0}]
-    paint_box $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Boxes that the cell above finds again through sense_port.
@@ -194,8 +197,8 @@ proc draw_hoist_array {} {
     set devices [leaf_devices hoist_array]
 
     # DEVICES IN ONE ROW
-    # Diffusions align at the bottom, on the gate contact row. A device that
-    # ends on a drain shares it with the next one if their fingers match.
+    # A device that ends on a drain shares it with the next one if their
+    # fingers match.
     set half 0
     foreach device $devices {
         set params [lindex $device 3]
@@ -368,8 +371,7 @@ proc draw_hoist_cap {} {
     paint_box m4 [expr {$centre - 0.4}] [expr {[lindex $plate 3] - 0.5}] [expr {$centre + 0.4}] [expr {$island_y + 0.4}]
     paint_box m3 [expr {$centre - 0.4}] [expr {$island_y - 0.4}] [expr {$centre + 0.4}] [expr {$island_y + 0.4}]
     paint_box m2 [expr {$centre - 0.4}] [expr {$island_y - 0.4}] [expr {$centre + 0.4}] [expr {$island_y + 0.4}]
-    sense_via via3 $centre $island_y
-    sense_via via2 $centre $island_y
+    via_stack $centre $island_y 2 4
 
     # BOTTOM PLATE TO VSS
     paint_box m3 $x1 [expr {$y1 - 0.6}] $x2 $y1
@@ -381,7 +383,7 @@ proc draw_hoist_cap {} {
     sense_finish hoist_cap
 }
 
-# SENSING GROUP
+# SHIELDED SENSING CELL
 # SENSE runs on met2 from the array's drain bar, under the switch's drain
 # and over the capacitor's island, to the right edge, where the comparator
 # sits. The switch stands just above that line so that it passes clear of
@@ -458,9 +460,7 @@ proc draw_hoist_sense {} {
     set devices [llength [leaf_devices hoist_array]]
     for {set index 0} {$index < $devices} {incr index} {
         set drop [expr {[um [expr {$a1 + ($index + 0.5) * ($a2 - $a1) / $devices}]] / 200.0}]
-        foreach via {via1 via2 via3 via4} {
-            sense_via $via $drop $ring_y
-        }
+        via_stack $drop $ring_y 1 5
     }
     lassign [sense_port xcap hoist_cap VSS] a1 b1 a2 b2
     set strap_y [expr {min($wy1, $b1) - 1.0}]
@@ -485,7 +485,7 @@ proc draw_hoist_sense {} {
     select clear
 }
 
-# DIVIDER HELPERS
+# DIVIDER DRAWING AIDS
 proc divider_place {instance x y} {
     lassign [instance_box $instance] x1 y1
     move e [um [expr {$x - $x1}]]
@@ -750,7 +750,7 @@ proc draw_hoist_divider {} {
     select clear
 }
 
-# COMPARATOR HELPERS
+# COMPARATOR DRAWING AIDS
 
 proc comparator_rule {name} {
     return [dict get $sky130::ruleset $name]
@@ -1195,21 +1195,6 @@ proc core_vline {layer x y1 y2 {width 0.3}} {
     paint_box $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# Via stack between two metals, each cut with 0.1 um of metal around it.
-proc core_stack {x y from to} {
-    set metals {m1 m2 m3 m4 m5}
-    set vias {via1 via2 via3 via4}
-    set sizes {0.26 0.28 0.32 1.18}
-    for {set level [expr {$from - 1}]} {$level < $to - 1} {incr level} {
-        set half [expr {[lindex $sizes $level] / 2.0}]
-        foreach metal [lrange $metals $level [expr {$level + 1}]] {
-            paint_box $metal [expr {$x - $half - 0.1}] [expr {$y - $half - 0.1}] \
-                [expr {$x + $half + 0.1}] [expr {$y + $half + 0.1}]
-        }
-        paint_box [lindex $vias $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
 proc core_pin {name layer x y {size 0.3}} {
     set half [expr {$size / 2.0}]
     port_label $name $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -1237,7 +1222,7 @@ proc draw_hoist_core {} {
     # SENSE
     lassign [core_port xcomparator hoist_comparator INM] a1 b1 a2 b2
     core_hline m2 $sense_y $sx2 [expr {$a1 + 0.6}]
-    core_stack [expr {$a1 + 0.6}] $sense_y 1 2
+    via_stack [expr {$a1 + 0.6}] $sense_y 1 2
     core_pin SENSE m2 [expr {$sx2 + 0.5}] $sense_y
 
     # MID
@@ -1246,10 +1231,10 @@ proc draw_hoist_core {} {
     lassign [core_port xdivider hoist_divider MID] a1 b1 a2 b2
     set lane_y [expr {($b1 + $b2) / 2.0}]
     core_hline m2 $lane_y [expr {$mid_x - 0.25}] [expr {$a1 + 0.3}] [expr {$b2 - $b1}]
-    core_stack $mid_x $lane_y 2 3
+    via_stack $mid_x $lane_y 2 3
     lassign [core_centre [core_port xcomparator hoist_comparator INP]] inp_x inp_y
     core_vline m3 $mid_x $inp_y $lane_y 0.4
-    core_stack $mid_x $inp_y 2 3
+    via_stack $mid_x $inp_y 2 3
     core_hline m2 $inp_y $mid_x $inp_x 0.2
     core_pin MID m2 [expr {$mid_x + 1.2}] $inp_y 0.2
 
@@ -1262,7 +1247,7 @@ proc draw_hoist_core {} {
     core_vline m2 $vref_x $sy2 [expr {$vref_y + 0.15}] [expr {$a2 - $a1}]
     core_hline m1 $vref_y [expr {$sx2 + 0.4}] [expr {$c1 + 0.3}] [expr {$c4 - $c2}]
     core_hline m2 $vref_y $vref_x [expr {$sx2 + 0.4}]
-    core_stack [expr {$sx2 + 0.4}] $vref_y 1 2
+    via_stack [expr {$sx2 + 0.4}] $vref_y 1 2
     core_pin VREF m2 $vref_x [expr {$sy2 + 1.0}] [expr {$a2 - $a1}]
 
     # PRE_N
@@ -1276,11 +1261,11 @@ proc draw_hoist_core {} {
     lassign [core_centre [core_port xcomparator hoist_comparator EN]] - en_y
     set en_x [expr {$cx2 + 2.0}]
     core_hline m2 $en_y [expr {$cx2 - 0.5}] $en_x 0.2
-    core_stack $en_x $en_y 2 3
+    via_stack $en_x $en_y 2 3
     lassign [core_centre [core_port xdivider hoist_divider EN]] - divider_en_y
     set drop_x [expr {$dx2 + 1.0}]
     core_hline m1 $divider_en_y [expr {$dx2 - 0.3}] $drop_x 0.35
-    core_stack $drop_x $divider_en_y 1 3
+    via_stack $drop_x $divider_en_y 1 3
     core_vline m3 $en_x $en_y [expr {$divider_en_y + 0.2}] 0.4
     core_hline m3 $divider_en_y $drop_x [expr {$en_x + 0.2}] 0.4
     core_pin EN m2 [expr {$cx2 + 1.0}] $en_y 0.2
@@ -1301,13 +1286,13 @@ proc draw_hoist_core {} {
     core_hline m3 $rail $sx1 $right 1.0
     lassign [core_centre [core_port xsense hoist_sense VSS]] x -
     core_vline m2 $x $sy1 $rail 0.5
-    core_stack $x $rail 2 3
+    via_stack $x $rail 2 3
     lassign [core_port xcomparator hoist_comparator VSS] a1 b1 a2 b2
     core_vline m1 [expr {($a1 + $a2) / 2.0}] [expr {$b1 + 0.2}] $rail [expr {$a2 - $a1}]
-    core_stack [expr {($a1 + $a2) / 2.0}] $rail 1 3
+    via_stack [expr {($a1 + $a2) / 2.0}] $rail 1 3
     lassign [core_centre [core_port xdivider hoist_divider VSS]] x y
     core_vline m1 $x [expr {$dy1 + 0.2}] [expr {$dy1 - 1.0}] 0.4
-    core_stack $x [expr {$dy1 - 0.8}] 1 3
+    via_stack $x [expr {$dy1 - 0.8}] 1 3
     core_vline m3 $x [expr {$dy1 - 0.8}] $rail 0.4
     core_pin VSS m3 [expr {$sx1 + 1.0}] $rail 0.8
 
@@ -1316,13 +1301,13 @@ proc draw_hoist_core {} {
     lassign [core_centre [core_port xcomparator hoist_comparator VDD]] x -
     set vdd_y [expr {$cy2 + 0.9}]
     core_vline m1 $x [expr {$cy2 - 0.3}] $vdd_y 0.4
-    core_stack $x $vdd_y 1 4
+    via_stack $x $vdd_y 1 4
     lassign [core_centre [core_port xsense hoist_sense VDD]] - ring_y
     set left [expr {$sx1 - 3.0}]
     core_hline m4 $vdd_y $left $x 0.6
-    core_stack $left $vdd_y 3 4
+    via_stack $left $vdd_y 3 4
     core_vline m3 $left $ring_y $vdd_y 0.4
-    core_stack $left $ring_y 1 3
+    via_stack $left $ring_y 1 3
     core_hline m1 $ring_y [expr {$left - 0.5}] [expr {$sx1 + 0.3}] 0.5
     core_pin VDD m1 [expr {$left - 0.2}] $ring_y 0.4
 
