@@ -45,7 +45,7 @@ Every row of `signoff/hoist_therm.toml` simulates the drawn core as Magic extrac
 | Count less pulse width, 27 C, tt | -1 to 3 counts | 2.03 | 1.12 | tt |
 | Count less pulse width, 90 C | -1 to 3 counts | 1.82 | 1.60 | ff, 90 C |
 | Error after two-point trim | 2.0 C (stretch 1.0 C) | 0.097 C | 0.132 C | ss, sample 5 |
-| Untrimmed spread, mismatch sigma | reported | 0.24 C | 0.24 C | tt |
+| Untrimmed spread, mismatch sigma | reported | 0.24 C | 0.25 C | tt |
 | Resolution at 90 C | 0.5 C/count | 0.085 | 0.076 | ff, 90 C |
 | Supply shift, 1.62 to 1.98 V | 1.0 C (stretch 0.5 C) | 0.0044 C | 0.0035 C | tt, 90 C |
 | Ripple shift, 50 mV at 1 MHz | 0.5 C | 0.0092 C | 0.0155 C | ss, 90 C |
