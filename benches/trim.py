@@ -28,7 +28,9 @@ def deck(header, netlist, temperatures=None, drop=()):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    (folder / "trim_run.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    # Sign-off's netlist already holds hoist_core, extracted or schematic.
+    netlist = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], drop=("design/hoist_core.spice",))
+    (folder / "trim_run.sp").write_text(netlist)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
     log = folder / "trim_run.log"
     with log.open("w") as output:
