@@ -4,9 +4,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from measure import MeasureError, figure, read_figures  # noqa: E402
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class ReportError(Exception):
@@ -50,11 +53,10 @@ def ports(netlist_text, cell):
 
 
 def schematic_node_ff(log_text):
-    for line in log_text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) == "c_avg_ff":
-            return float(match.group(2))
-    raise ReportError("c_avg_ff is missing from the sense_cv log")
+    try:
+        return figure(read_figures(log_text), "c_avg_ff")
+    except MeasureError as failure:
+        raise ReportError(f"sense_cv log: {failure}")
 
 
 def area_um2(gds, cell):
