@@ -28,16 +28,21 @@ module hoist_ctrl #(
 
     state_t              state;
     logic [PRE_BITS-1:0] pre_count;
-    logic [1:0]          early;       // first two samples after release
+    logic [1:0]          early;       // samples read since release, up to 3
     logic                flush_count;
+    logic                armed;
     logic                stop;
     logic                early_high;
 
     // STOP CONDITIONS
-    // The stop is armed only from release. A high sample among the first two
-    // means the comparator never saw SENSE above MID, so that ends with error.
-    assign early_high  = (state == CONVERT) && (early != 2'd2) && cmp_sync;
-    assign stop        = (state == CONVERT) && (cmp_sync || count_full);
+    // The synchroniser is two stages deep, so the first sample read in CONVERT
+    // was taken a period before release, while precharge still held SENSE. It
+    // is skipped, and the stop is armed from the sample taken at release. A high
+    // sample among the first two from there means the comparator never saw SENSE
+    // above MID, so that ends with error.
+    assign armed       = (state == CONVERT) && (early != 2'd0);
+    assign early_high  = armed && (early != 2'd3) && cmp_sync;
+    assign stop        = armed && (cmp_sync || count_full);
     assign count_clear = (state == PRECHARGE) && (pre_count == PRE_BITS'(PRECHARGE_CYCLES - 1));
     assign count_run   = (state == CONVERT) && !stop;
 
@@ -78,7 +83,7 @@ module hoist_ctrl #(
                 end
 
                 CONVERT: begin
-                    if (early != 2'd2) begin
+                    if (early != 2'd3) begin
                         early <= early + 1'b1;
                     end
                     if (stop) begin

@@ -27,12 +27,13 @@ module hoist_logic (
 
     // REQUEST FLAG
     // The request edge itself clocks this flop, so nothing on the free-running
-    // clock toggles in idle. It is held clear while a conversion runs.
+    // clock toggles in idle. It is held clear while a conversion runs. D is
+    // rst_n rather than a constant, so the flow places no tie cell here.
     assign flag_clear_n = rst_n & ~busy;
 
     always_ff @(posedge req or negedge flag_clear_n) begin
         if (!flag_clear_n) flag <= 1'b0;
-        else               flag <= 1'b1;
+        else               flag <= rst_n;
     end
 
     // CLOCK GATE
@@ -50,7 +51,7 @@ module hoist_logic (
     // the gate can only upset the first stage of the flag synchroniser.
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) rst_sync <= '0;
-        else        rst_sync <= {rst_sync[0], 1'b1};
+        else        rst_sync <= {rst_sync[0], rst_n};
     end
 
     assign rst_ok = rst_sync[1];
