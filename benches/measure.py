@@ -64,6 +64,17 @@ def count_from_levels(levels, vdd):
     return count
 
 
+# The sensor co-simulation counts floor(width * fclk) plus the two cycles of
+# the comparator synchroniser, at 27 and at 90 C alike.
+SYNC_COUNTS = 2
+FULL_COUNT = 2 ** 20 - 1      # the counter stops here and sets overflow
+
+
+def count_of(width, fclk):
+    """Count that the logic gives for a pulse of width seconds."""
+    return min(math.floor(width * fclk) + SYNC_COUNTS, FULL_COUNT)
+
+
 def count_error(count, width, fclk):
     """Counter value less the analog pulse width in clock periods."""
     return count - width * fclk

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from corner import CornerError, corner, header, spice_options
-from measure import MeasureError, fit_trim, read_figures, read_temperature
+from measure import SYNC_COUNTS, MeasureError, count_of, fit_trim, read_figures, read_temperature
 from trim import deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,9 +16,6 @@ CORNERS = ("tt", "ss", "ff")
 LEAVES = ("hoist_switch", "hoist_array", "hoist_cap", "hoist_divider", "hoist_comparator")
 STDCELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# The sensor co-simulation counts floor(width * fclk) plus the two cycles of
-# the comparator synchroniser, at 27 and at 90 C alike.
-SYNC_COUNTS = 2
 
 
 def parse_temperatures(text):
@@ -35,10 +32,6 @@ def parse_temperatures(text):
     first, last, step = numbers
     count = int(math.floor((last - first) / step + 1e-9)) + 1
     return [first + step * index for index in range(count)]
-
-
-def count_of(width, fclk):
-    return math.floor(width * fclk) + SYNC_COUNTS
 
 
 def widths_from_log(text, temperatures):

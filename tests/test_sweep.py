@@ -44,6 +44,12 @@ def test_count_adds_synchroniser_cycles():
     assert sweep.count_of(10.04e-6, FCLK) == 202
 
 
+def test_count_saturates_as_the_counter_does():
+    # 60 ms is 1.2 million periods, past the 20-bit counter.
+    assert sweep.count_of(60e-3, FCLK) == 2 ** 20 - 1
+    assert sweep.count_of(52.4e-3, FCLK) == 1048002
+
+
 def test_widths_read_from_log():
     text = log_of({0: 11.3e-3, 90: 14.5e-6})
     widths = sweep.widths_from_log(text, [0, 90])

@@ -1,0 +1,269 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import model as bench  # noqa: E402
+from hoist_model import KELVIN, Model, ModelError, integrate, load_parameters, trim_sweep, worst_error  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from trim_table import corner_rows, table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VOLTS = [0.40 + 0.01 * k for k in range(71)]  # 0.40 to 1.10 V
+TEMPS = [0.0, 30.0, 60.0, 90.0]
+
+
+def parameters(current=lambda volts, temp: 1e-12, cap=100e-15, delays=(0.0, 0.0), **changes):
+    table = {
+        "temp_c": 27.0,
+        "fclk": 20e6,
+        "vref": 1.0,
+        "injection": 0.0,
+        "mid": 0.5,
+        "offset": 0.0,
+        "leak_temps_c": list(TEMPS),
+        "leak_volts": list(VOLTS),
+        "leak_amps": [[current(volts, temp) for volts in VOLTS] for temp in TEMPS],
+        "cap_volts": list(VOLTS),
+        "cap_farads": [cap] * len(VOLTS),
+        "ramp_slopes": [1.0, 1e6],
+        "ramp_delays": list(delays),
+        "comparator_noise_v": 0.0,
+    }
+    table.update(changes)
+    return table
+
+
+def arrhenius(energy_k=6000.0, scale=1e-12):
+    """Current that is exactly exp(-E/kT), normalised to scale at 27 C."""
+    return lambda volts, temp: scale * math.exp(energy_k / (27 + KELVIN) - energy_k / (temp + KELVIN))
+
+
+# INTEGRAL
+
+def test_constant_current_and_capacitance_give_c_dv_over_i():
+    model = Model(parameters())
+    assert model.pulse_width(27) == pytest.approx(100e-15 * 0.5 / 1e-12, rel=1e-12)
+
+
+def test_exponential_current_matches_closed_form():
+    i0, v0 = 1e-13, 0.05
+    model = Model(parameters(current=lambda volts, temp: i0 * math.exp(volts / v0)))
+    exact = 100e-15 * v0 / i0 * (math.exp(-0.5 / v0) - math.exp(-1.0 / v0))
+    assert model.pulse_width(27) == pytest.approx(exact, rel=1e-5)
+
+
+def test_limits_in_falling_order_give_the_negative_integral():
+    forward = integrate(lambda x: x * x, 0.0, 2.0)
+    assert forward == pytest.approx(8 / 3, rel=1e-12)
+    assert integrate(lambda x: x * x, 2.0, 0.0) == pytest.approx(-8 / 3, rel=1e-12)
+
+
+def test_release_below_the_trip_fails():
+    with pytest.raises(ModelError):
+        Model(parameters(injection=-0.6))
+
+
+def test_injection_and_offset_move_the_window_their_own_way():
+    base = Model(parameters()).pulse_width(27)
+    higher_release = Model(parameters(injection=0.01)).pulse_width(27)
+    higher_trip = Model(parameters(offset=0.01)).pulse_width(27)
+    step = 100e-15 * 0.01 / 1e-12
+    assert higher_release - base == pytest.approx(step, rel=1e-9)
+    assert base - higher_trip == pytest.approx(step, rel=1e-9)
+
+
+def test_capacitance_varies_with_voltage_linearly():
+    volts = list(VOLTS)
+    caps = [100e-15 + 100e-15 * volt for volt in volts]
+    model = Model(parameters(cap_farads=caps))
+    # integral of (100f + 100f V) dV from 0.5 to 1.0, over 1 pA
+    assert model.pulse_width(27) == pytest.approx((50e-15 + 100e-15 * 0.375) / 1e-12, rel=1e-9)
+
+
+# TEMPERATURE AND DELAY
+
+def test_leakage_between_grid_temperatures_follows_arrhenius():
+    model = Model(parameters(current=arrhenius()))
+    assert model.leakage(0.7, 45.0) == pytest.approx(arrhenius()(0.7, 45.0), rel=1e-9)
+
+
+def test_outside_the_grid_fails():
+    model = Model(parameters())
+    with pytest.raises(ModelError):
+        model.leakage(0.7, 95.0)
+    with pytest.raises(ModelError):
+        model.capacitance(1.2)
+
+
+def test_delay_is_added_at_the_slope_of_the_ramp():
+    # 1 pA on 100 fF is 10 V/s, a tenth of the way from 1 to 1e6 V/s in ln(slope)
+    model = Model(parameters(delays=(1e-6, 7e-6)))
+    assert model.slope(27) == pytest.approx(10.0, rel=1e-12)
+    assert model.delay(10.0) == pytest.approx(1e-6 + 6e-6 / 6, rel=1e-9)
+    assert model.pulse_width(27) == pytest.approx(0.05 + 2e-6, rel=1e-9)
+
+
+def test_delay_holds_its_end_values_and_takes_ramps_in_any_order():
+    model = Model(parameters(ramp_slopes=[1e6, 1.0], ramp_delays=[7e-6, 1e-6]))
+    assert model.delay(0.01) == pytest.approx(1e-6)
+    assert model.delay(1e9) == pytest.approx(7e-6)
+
+
+# PARAMETERS
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        load_parameters(tmp_path / "parameters.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters())[:-40])
+    with pytest.raises(ModelError):
+        load_parameters(path)
+
+
+@pytest.mark.parametrize("change", [
+    {"offset": None},
+    {"mid": float("nan")},
+    {"leak_amps": [[1e-12] * len(VOLTS)] * 3},
+    {"leak_amps": [[-1e-12] * len(VOLTS)] * len(TEMPS)},
+    {"cap_volts": list(reversed(VOLTS))},
+    {"ramp_delays": [0.0]},
+    {"fclk": "20e6"},
+])
+def test_bad_parameters_fail(change):
+    with pytest.raises(ModelError):
+        Model(parameters(**change))
+
+
+def test_missing_parameter_fails():
+    table = parameters()
+    del table["injection"]
+    with pytest.raises(ModelError):
+        Model(table)
+
+
+def test_recorded_parameters_still_load_and_give_their_width():
+    model = Model(load_parameters(CASES / "model_parameters_tt_27c.json"))
+    assert model.pulse_width(27) * 1e6 == pytest.approx(845.11, rel=1e-4)
+
+
+# TRIM
+
+def test_exactly_arrhenius_widths_trim_to_quantisation_only():
+    # 10 fF gives widths of 0.16 to 36 ms, inside the counter's range, and one
+    # count at 90 C is 0.007 C
+    model = Model(parameters(current=arrhenius(), cap=10e-15))
+    assert abs(worst_error(trim_sweep(model, 25, 85))["error_c"]) < 0.01
+
+
+def test_trim_sees_a_width_that_is_off_the_law():
+    # a width 5% long at 40 C reads low by ln(1.05) over |d ln(t) / dT|
+    model = _scaled(Model(parameters(current=arrhenius(), cap=10e-15)), 40, 1.05)
+    row = [row for row in trim_sweep(model, 25, 85) if row["temp_c"] == 40][0]
+    assert row["error_c"] == pytest.approx(-math.log(1.05) * (40 + KELVIN) ** 2 / 6000.0, rel=0.02)
+
+
+def _scaled(model, temp_c, factor):
+    width = model.pulse_width
+
+    class Scaled(type(model)):
+        def pulse_width(self, temp):
+            return width(temp) * (factor if temp == temp_c else 1.0)
+
+    scaled = Scaled.__new__(Scaled)
+    scaled.__dict__.update(model.__dict__)
+    return scaled
+
+
+def test_counts_past_the_counter_read_as_its_full_scale():
+    # 10 nF gives 36 s at 0 C, so every count up to past 85 C saturates and
+    # the trim points have equal counts.
+    model = Model(parameters(current=arrhenius(), cap=10e-9))
+    assert model.count(0) == 2 ** 20 - 1
+    with pytest.raises(ModelError):
+        trim_sweep(model, 25, 85)
+
+
+def test_worst_error_is_picked_in_either_order():
+    rows = [{"error_c": 0.3}, {"error_c": -0.7}, {"error_c": 0.5}]
+    assert worst_error(rows)["error_c"] == -0.7
+    assert worst_error(list(reversed(rows)))["error_c"] == -0.7
+
+
+def test_no_readings_fail():
+    with pytest.raises(ModelError):
+        worst_error([])
+
+
+# BENCH FIGURES
+
+def test_pulse_error_is_printed_as_a_magnitude_with_its_sign_apart():
+    table = parameters(current=arrhenius(), transistor_width=0.05 * 1.02)
+    short = bench.figures(table, 25, 85)
+    assert short["pulse_error_signed_pct"] == pytest.approx((1 / 1.02 - 1) * 100, rel=1e-6)
+    assert short["pulse_error_pct"] == pytest.approx(abs(short["pulse_error_signed_pct"]))
+    table = parameters(current=arrhenius(), transistor_width=0.05 / 1.02)
+    long = bench.figures(table, 25, 85)
+    assert long["pulse_error_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert long["pulse_error_signed_pct"] > 0
+
+
+def test_noise_estimate_has_its_closed_form():
+    # t = C dV / I with I ~ exp(-E/kT), so sigma_T = sigma_V / dV * T^2 / E
+    sigma = 1e-3
+    model = Model(parameters(current=arrhenius(), comparator_noise_v=sigma, cap=1e-9))
+    ktc = bench.BOLTZMANN * (27 + KELVIN) / 1e-9
+    expected = math.sqrt(sigma ** 2 + ktc) / 0.5 * (27 + KELVIN) ** 2 / 6000.0
+    assert bench.noise_estimate_c(model, 27.0) == pytest.approx(expected, rel=1e-3)
+
+
+# LOG PARSING
+
+def test_log_gives_the_parameters():
+    parsed = bench.parameters_from_log((CASES / "model_run.log").read_text())
+    assert parsed["vref"] == pytest.approx(0.99838)
+    assert parsed["injection"] == pytest.approx(0.998943 - 0.99838)
+    assert parsed["offset"] == pytest.approx(0.5005664 - 0.499269)
+    assert parsed["leak_temps_c"] == [0.0, 90.0]
+    assert parsed["leak_volts"] == [0.47, 0.49]
+    assert parsed["leak_amps"] == [[1.0e-13, 1.2e-13], [2.0e-11, 2.5e-11]]
+    assert parsed["cap_volts"] == [0.47, 0.48, 0.49]
+    assert parsed["ramp_slopes"] == [43.6, 1180.0]
+    assert parsed["ramp_delays"] == [6.8e-07, 3.9e-07]
+    assert parsed["transistor_width"] == pytest.approx(0.000844873)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("leak 90 0.49 2.5E-11", "leak 90 0.49 2.5E-11Note: Starting dynamic gmin stepping"),
+    ("leak 90 0.49 2.5E-11", ""),
+    ("ramp 1180 3.9E-07", "ramp 1180 "),
+    ("cap 0.48 4.2E-13", "cap 0.48 nan"),
+    ("mid_v               =  4.992690e-01", ""),
+    ("trip_v              =  5.005664e-01", "trip_v = 5.005664e-01\ntrip_v = 5.0e-01"),
+    ("comparator_noise_v = 6.05966E-05", "comparator_noise_v = "),
+])
+def test_garbled_or_missing_log_lines_fail(old, new):
+    text = (CASES / "model_run.log").read_text()
+    assert old in text
+    with pytest.raises(MeasureError):
+        bench.parameters_from_log(text.replace(old, new))
+
+
+# MAKE TRIM TABLE
+
+def test_trim_table_picks_the_worst_corner_row_in_either_order():
+    good = Model(parameters(current=arrhenius(), cap=10e-15))
+    rough = _scaled(good, 40, 1.05)
+    first = table({"tt": corner_rows(good, 25, 85), "ss": corner_rows(rough, 25, 85)}, 25, 85)
+    second = table({"ss": corner_rows(rough, 25, 85), "tt": corner_rows(good, 25, 85)}, 25, 85)
+    assert first.splitlines()[-1] == "# worst |error|: 0.794 C at ss, 40 C"
+    assert second.splitlines()[-1] == first.splitlines()[-1]
