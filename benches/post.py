@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ from measure import (
     MeasureError,
     c_per_count,
     count_error,
+    count_of,
     count_from_levels,
     figure,
     pulse_width,
@@ -144,8 +146,36 @@ def power(figures):
         raise MeasureError(f"conversion of {busy:g} s does not fit a {period:g} s frame")
     if energy <= 0 or idle < 0:
         raise MeasureError("negative energy or idle power")
-    emit("analog_uw", (energy + idle * (period - busy)) * rate * 1e6)
+    analog = (energy + idle * (period - busy)) * rate * 1e6
+    emit("analog_uw", analog)
     emit("analog_idle_uw", idle * 1e6)
+
+    # The routed logic runs one conversion of this run's own count.
+    logic = logic_power(count_of(width(figures, "run"), clock_hz()), rate)
+    emit("logic_uw", logic)
+    emit("total_uw", analog + logic)
+
+
+def clock_hz():
+    value = os.environ.get("SIGNOFF_FCLK")
+    if value is None:
+        raise MeasureError("SIGNOFF_FCLK is not set")
+    return float(value)
+
+
+def logic_power(count, rate):
+    command = [sys.executable, str(ROOT / "flow" / "logic_power.py"),
+               "--cycles", str(count), "--rate-hz", f"{rate:g}"]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as failure:
+        raise MeasureError(f"logic power: {failure}") from failure
+    if done.returncode != 0:
+        raise MeasureError(f"logic power: {done.stderr.strip()}")
+    figures = read_figures(done.stdout)
+    for name in ("logic_conversion_uw", "logic_idle_uw"):
+        emit(name, figure(figures, name))
+    return figure(figures, "logic_uw")
 
 
 BENCHES = {

@@ -61,15 +61,34 @@ def test_conversion_adds_logic_cycles(capsys):
     assert printed(capsys)["time_ms"] == pytest.approx(10.0 + cycles / 2e7 * 1e3)
 
 
-def test_power_known_answer(capsys):
-    # 10 nJ a conversion of 1 ms, 100 nW idle, 20 conversions a second
-    text = "rate_hz = 20\nenergy_conversion = 1e-8\ntime_conversion = 1e-3\npower_idle = 1e-7\n"
-    post.power(read_figures(text))
-    assert printed(capsys)["analog_uw"] == pytest.approx((1e-8 + 1e-7 * 0.049) * 20 * 1e6)
+POWER_LOG = ("rate_hz = 20\nenergy_conversion = 1e-8\ntime_conversion = 1e-3\npower_idle = 1e-7\n"
+             "release_run = 1e-4\ncmp_run = 9.449e-4\n")
+
+
+def test_power_known_answer(capsys, monkeypatch):
+    # 10 nJ a conversion of 1 ms, 100 nW idle, 20 conversions a second, and
+    # a pulse of 844.9 us, which the logic counts as 16898 + 2 periods
+    counts = []
+    monkeypatch.setenv("SIGNOFF_FCLK", "2e7")
+    monkeypatch.setattr(post, "logic_power", lambda count, rate: counts.append(count) or 2.0)
+    post.power(read_figures(POWER_LOG))
+    figures = printed(capsys)
+    analog = (1e-8 + 1e-7 * 0.049) * 20 * 1e6
+    assert figures["analog_uw"] == pytest.approx(analog)
+    assert figures["logic_uw"] == pytest.approx(2.0)
+    assert figures["total_uw"] == pytest.approx(analog + 2.0)
+    assert counts == [16900]
+
+
+def test_power_without_clock_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FCLK", raising=False)
+    monkeypatch.setattr(post, "logic_power", lambda count, rate: 2.0)
+    with pytest.raises(MeasureError):
+        post.power(read_figures(POWER_LOG))
 
 
 def test_power_conversion_longer_than_frame_fails():
-    text = "rate_hz = 20\nenergy_conversion = 1e-8\ntime_conversion = 0.06\npower_idle = 1e-7\n"
+    text = POWER_LOG.replace("time_conversion = 1e-3", "time_conversion = 0.06")
     with pytest.raises(MeasureError):
         post.power(read_figures(text))
 

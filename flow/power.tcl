@@ -1,0 +1,40 @@
+# INPUTS
+foreach name {HOIST_LIB HOIST_ODB HOIST_SPEF HOIST_SDC HOIST_VCD HOIST_SCOPE} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts "power: $name is not set"
+        exit 1
+    }
+}
+
+read_liberty $::env(HOIST_LIB)
+read_db $::env(HOIST_ODB)
+set ::clock_tree_built 1
+read_sdc $::env(HOIST_SDC)
+
+# OpenSTA gives every pin of a clock its SDC rate whatever the VCD says, so
+# the flag flop would toggle at 20 MHz in idle. req is a plain input here.
+delete_clock [get_clocks req]
+
+read_spef $::env(HOIST_SPEF)
+read_vcd -scope $::env(HOIST_SCOPE) $::env(HOIST_VCD)
+
+# ANNOTATION
+with_output_to_variable annotation { report_activity_annotation -report_unannotated }
+puts $annotation
+
+# PORT NETS
+# No cell drives an input port's net, so report_power leaves out its
+# switching. Its capacitance and rate are printed for the caller to add.
+set scene [sta::cmd_scene]
+foreach port [get_ports -filter "direction == input"] {
+    set name [get_full_name $port]
+    lassign [get_property $port activity] density duty origin
+    set load [sta::Net_capacitance [get_nets $name] $scene max]
+    puts "port $name $density $origin $load"
+}
+
+# POWER
+report_power -digits 6
+lassign [sta::design_power $scene] internal switching leakage total
+puts "power $internal $switching $leakage $total"
+exit 0
