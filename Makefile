@@ -10,11 +10,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(patsubst design/%.sch,build/xschem/%.spice,$(wildcard design/*.sch))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all build netlist rtl layout blocks typ nominal sweep check clean
+.PHONY: all build netlist rtl layout blocks typ nominal sweep logic flow trim plots check clean
 
 all: build
 
-build: netlist rtl build/layout/hoist_core.gds
+build: netlist rtl build/layout/hoist_core.gds flow
 
 # XSCHEM NETLISTS
 # xschem wants a writable ~/.xschem, and undo in memory keeps parallel runs apart.
@@ -52,6 +52,17 @@ layout: build/layout/hoist_core.gds bench-sense_cv
 CELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/hoist_counter.sv rtl/hoist_ctrl.sv rtl/hoist_logic.sv
 
+# ROUTED LOGIC
+# The stock OpenROAD flow and the kit's DRC deck on its GDS, all under
+# build/flow. The flow and power benches read what it leaves there.
+FLOW_DONE := build/flow/reports/sky130hd/hoist_logic/base/kit_drc.lyrdb
+
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): $(RTL) flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/run.sh
+	@mkdir -p build/flow
+	flow/run.sh >build/flow/run.log 2>&1 || { tail -30 build/flow/run.log; exit 1; }
+
 rtl: build/rtl/hoist_cosim.vvp
 
 build/rtl/hoist_cosim.vvp: $(RTL) rtl/hoist_cosim.sv
@@ -81,10 +92,37 @@ NETLIST ?= schematic
 sweep: build $(if $(filter extracted,$(NETLIST)),build/extracted/hoist_core.spice)
 	python3 benches/sweep.py --temps $(TEMPS) --netlist $(NETLIST) --out doc/sweep_$(NETLIST).txt
 
+# TRIM ON THE MODEL
+# One model run at each corner's own supply and temperature, without mismatch.
+# signoff sim empties its run folder, so each corner's parameters are copied out.
+T1 ?= 25
+T2 ?= 85
+TRIM_CORNERS := tt:27 ss:0 ff:90
+MODEL_RUNS := build/signoff/hoist_therm.sim.model/spec/model
+
+trim: build
+	@mkdir -p build/trim
+	@for entry in $(TRIM_CORNERS); do corner=$${entry%%:*}; temp=$${entry##*:}; \
+	  signoff sim signoff/hoist_therm.toml model --corner $$corner --at temp=$$temp --samples 0 \
+	    >build/trim/$$corner.log 2>&1 || { cat build/trim/$$corner.log; exit 1; }; \
+	  cp $(MODEL_RUNS)/$${corner}_temp_$$temp*/parameters.json build/trim/$$corner.json || exit 1; done
+	python3 model/trim_table.py --t1 $(T1) --t2 $(T2) build/trim/tt.json build/trim/ss.json build/trim/ff.json | tee doc/trim_model.txt
+
+# DATASHEET PLOTS
+# Drawn from the recorded sweep and trim tables and the core's GDS; needs matplotlib.
+plots: build/layout/hoist_core.gds
+	python3 doc/plots.py
+
+# LOGIC BENCHES
+# Self-checking bench and reset test in Icarus, on the kit's functional cell models.
+logic:
+	python3 benches/logic.py
+
 # TESTS
-# Unit tests of the measurement code, then every block bench at typical.
+# Unit tests of the measurement code, the logic benches, then every block bench at typical.
 check: build
 	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory logic
 	$(MAKE) --no-print-directory blocks CORNER=tt
 
 # BLOCK BENCHES

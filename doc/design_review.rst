@@ -15,13 +15,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R1
      - Power at tt, 27 C, 20 conversions a second. A clock gate and request flops on the free-running 20 MHz clock, with its net and a tree buffer, take 2.7 to 3.5 uW before any conversion.
      - high
-     - Only the dlclkp's CLK pin sees the free-running clock. req clocks a flag flop with D tied high, which opens the gate, and every other flop sits behind it (rtl/hoist_logic.sv).
-     - Power row on routed gate-level power, still open because the flow is not built. The logic bench case with req at every clock phase is not built either.
+     - Only the dlclkp's CLK pin sees the free-running clock. req clocks a flag flop (D on rst_n), which opens the gate, and every other flop sits behind it (rtl/hoist_logic.sv).
+     - Row power (bench power, tt, 27 C, extracted core and routed logic): 2.27 uW, of which the logic is 2.17 uW and 1.21 uW of that is idle (the clock gate's internal power 0.52 uW and the 10.7 fF clk wire 0.69 uW). The logic bench sweeps the req edge over the whole clock period in 0.5 ns steps, 101 cases, each one clean conversion.
    * - R2
      - Default switching activity carries 20 MHz through the clock gate and reports about 30 uW for the counter.
      - high
-     - Logic activity will come from a simulated frame. The power bench prints the analog part apart (analog_uw).
-     - Power row, open. The analog part is 0.082 uW (bench power, tt, 27 C, schematic).
+     - Logic activity comes from a gate-level simulation of the routed netlist: one conversion of the power bench's own count and an idle window, composed into a 50 ms frame. The power bench prints analog_uw and logic_uw apart.
+     - Row power: analog 0.091 uW, logic 2.17 uW (58.0 uW over the 848.6 us conversion, 1.21 uW idle). ``flow/logic_power.py`` fails if a net is left without activity from the simulation.
    * - R3
      - Precharge at ss, 0 C, 1.98 V. With its body at VDD the switch threshold exceeds its 1.0 V drive, so SENSE never reaches VREF and the pulse reads hot with no flag.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Model agreement. The array drains and the comparator input are a large and voltage-dependent share of SENSE, so a model that uses the MIM value alone misses 3%.
      - high
      - A block bench measures C(V) of the whole SENSE node with the comparator attached. The whole node is 400 fF at tt, of which the MIM is 89 fF and the comparator about 115 fF.
-     - Block bench sense_cv. The model row is open because the model is not built.
+     - Block bench sense_cv. Row model_agreement: the model bench measures C(V) of the whole SENSE node on the extracted core at 1 kHz, and the model's pulse is within 0.21% of the transistors' at ff, 90 C and within 0.04% at 0 and 25 C at every corner (``signoff sim signoff/hoist_therm.toml model --samples 0``).
    * - R5
      - ngspice's default gmin across each drain junction exceeds the real leakage at ss, 0 C and shortens the pulse by a third.
      - high
@@ -40,8 +40,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R6
      - After an idle gap MID sits at VREF and SENSE at 0 V, so CMP is high during early precharge. A stop armed from the request ends every conversion at count 0.
      - medium
-     - The stop is armed only from release, and error is set if CMP is high in either of the first two synchronised samples after it.
-     - Rows flags_typ and flags_hot (bench sensor) show clean finishes. The logic bench cases with CMP high through precharge and falling one cycle before release are not built.
+     - The stop is armed only from release, and error is set if CMP is high in either of the first two synchronised samples after it. The first cut read a sample taken a period before release, and the logic bench caught it (doc/failures.rst).
+     - Rows flags_typ and flags_hot (bench sensor) show clean finishes. Row logic_bench: twelve cases with CMP high through precharge, falling from 63 periods to 1 ns before release, all with a normal count and no flag. The planted fault stop_armed_early, which reads the sample before release again, fails 9 checks.
    * - R7
      - A standard-threshold pfet pair leaves the tail almost no headroom at ss, 0 C, 1.62 V.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The OTA output slews about 1 V at 1 uA, so the comparator delay at ff, 90 C is 80 to 155 ns, and a step input reads another delay than the ramp.
      - medium
      - The gain stage trips low on the OTA output, and the block bench measures delay on the real ramp.
-     - Block bench comparator: 50 ns at 50 mV/us at ff, 90 C, 0.3% of the 14.6 us pulse.
+     - Block bench comparator: 50 ns at 50 mV/us at ff, 90 C, 0.3% of the 14.6 us pulse, on the schematic. On the extracted core the model bench reads 210 ns from the trip crossing to CMP at the ramp's own slope at ff, 90 C, 1.3% of the 16.07 us pulse. The model adds that delay, and row model_agreement holds there at 0.21%.
    * - R12
      - The locked rows cause 320 to 590 ngspice runs, and faults rerun their rows at every corner.
      - medium
@@ -81,17 +81,17 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Model agreement on the drawn core. The drawn SENSE node adds 45 to 75 fF of wiring that the schematic lacks, so a model fed from leaf benches reads every pulse 10 to 17% short.
      - high
      - SENSE and MID are labelled pins of hoist_core, and the model will take C(V), I(V, T), offset and delay from the extracted core through them.
-     - ``make layout`` prints 47.2 fF of wiring on SENSE and 18.2 fF on MID from the extraction, against 402 fF for the whole node in the schematic's sense_cv bench at tt. The extracted pulse at tt, 27 C is 12.6% longer than the schematic's (844.9 against 750.1 us, bench sensor). The model row is open because the model is not built.
+     - ``make layout`` prints 47.2 fF of wiring on SENSE and 18.2 fF on MID from the extraction, against 402 fF for the whole node in the schematic's sense_cv bench at tt. The extracted pulse at tt, 27 C is 12.6% longer than the schematic's (844.9 against 750.1 us, bench sensor). The model bench takes C(V), I(V, T), injection, offset and delay through the SENSE and MID pins of the extracted core in one deck, and row model_agreement reads 0.21% at worst (ff, 90 C).
    * - D2
      - Planted faults once the core has its layout key. A schematic slip leaves the drawn core unchanged, so the array fault is not caught, and a layout fault that probes an unlabelled net crashes.
      - high
      - ``layout/hoist_core.tcl`` reads every size from the leaf netlists, and each fault's build remakes the netlists and the drawing. SENSE and MID are top-cell pins.
-     - ``signoff run ... --only faults`` on both configurations. The array fault (W = 10) fails conversion_time and conversion_core. The layout fault (the divider's VREF strap drawn over the whole first strip) fails LVS on the core and the mid_ratio row (5.3% against 0.2%). Drawing the array at 0.5 um fingers first shorted SENSE to VSS through an integer division of W by nf, which was mended.
+     - ``signoff run ... --only faults`` on both configurations. The array fault (W = 10) fails conversion_time and conversion_core. The layout fault (the divider's VREF strap drawn over the whole first strip) fails LVS on the core and the mid_ratio row (5.3% against 0.2%). Drawing the array at 0.5 um fingers first shorted SENSE to VSS through an integer division of W by nf, which was mended. The array length slip (L = 5) rebuilds the layout too and fails trim_error_model at ss (5.88 C against 2 C, ``signoff run --only faults`` on a configuration holding that fault alone).
    * - D3
      - The flow places conb_1 tie cells for flops with a constant D, and they break npc.2 beside some cells.
      - medium
-     - No flop takes a constant D, and the flow's violations count the kit's KLayout deck.
-     - Open, because the flow is not built.
+     - No flop takes a constant D (the request flag and the first reset synchroniser stage take rst_n), and the flow's violations count the kit's KLayout deck.
+     - Row flow_violations (bench flow): 0 routing, 0 antenna and 0 KLayout deck violations on the routed logic, with no tie cell placed.
    * - D4
      - The comparator offset bench ran with the kit's mismatch off and printed a sigma of 4.6e-16 mV as if measured.
      - medium

@@ -23,10 +23,18 @@ Layout
 - **Notch in a met3 corner.** Two EN wires that met end to end on met3 left a notch under the minimum width (met3.1). Each now runs half its width past the corner.
 - **Comparator delay on the drawn core.** OUT carries about 8 fF of wiring in the drawn comparator, and the delay on the fast ramp rose from 101 to 158 ns at tt. The extra 57 ns is a fixed offset that the trim takes out, against 845 us of pulse at tt, 27 C, so the layout was left as it is.
 
+Logic
+-----
+
+- **Stop on a sample from precharge.** The comparator synchroniser is two flops deep, so the first sample that the sequencer read in CONVERT was taken one period before release, while precharge still held SENSE. A CMP that fell in the last period of precharge (design review R6) ended the conversion at once with count 0 and error set, and a CMP that rose in the first period after release set no error. The logic bench failed 10 of its checks on it. The sequencer now skips that first sample, arms the stop from the sample taken at release, and sets error from that sample and the next. The tt, 27 C sensor co-simulation on the extracted core gave the same count (16899) before and after.
+- **Tie cells.** The request flag and the first reset synchroniser stage took a constant 1 on D, which makes the flow place conb_1 tie cells (design review D3). Both now take rst_n, which is high whenever they are out of reset.
+
 Benches and simulation
 ----------------------
 
 - **Doubled clock edges.** The adc_bridge of the co-simulation had a band between in_low and in_high, which reaches Verilog as x. Each clock edge then gave two posedges (0 to x and x to 1), and precharge lasted 32 cycles. The bridge now has one threshold at half the supply.
+- **Precharge during the model's ramps.** The model bench held EN high for its comparator ramps but left the precharge pulse on PRE_N, so the switch tied SENSE's forcing source to VREF for the first 3.3 us of each ramp. VREF and MID sagged by up to 8 mV, the fast ramps read the delay 60% long, and the model ran 0.89% long at ff, 90 C. PRE_N is now held high for the ramps too, and the model is within 0.21% there.
+- **Slow ramps stopped before the crossing.** The model's ramps stopped as soon as CMP rose. Under the array length slip the slowest ramp at ss, 25 C was 19 ms long, CMP rose a few microvolts before the DC trip, and the crossing was never reached, so the run failed. The ramps now stop only once SENSE is 10 mV past the trip.
 - **Transients of minutes.** ``tran 1n 60m`` also caps the time step at 1 ns, and a 0 C discharge ran for over four minutes. The decks now give ``tran 1u 60m 0 1u``.
 - **Breakpoints of an idle ripple source.** The supply's pulse source set a breakpoint at every edge of a 1 MHz period even at zero amplitude, and a 0 C discharge took 325,000 time points. Its period now stretches to a second unless a bench sets a ripple.
 - **Compatibility mode.** Block benches run by make loaded the kit without ngspice's HSPICE compatibility mode, which sign-off sets, and the ss, 0 C width differed by 6% (10.74 against 11.43 ms). The Makefile now writes a .spiceinit with ``ngbehavior=hsa`` into every block-bench folder. Under that mode the width moved by under 0.01% between gear and trapezoidal integration, tolerances of 1e-3 and 1e-5, and maximum steps of 1 and 0.1 us.

@@ -1,0 +1,256 @@
+hoist-therm datasheet
+=====================
+
+hoist-therm is a leakage-timing temperature sensor, hard IP in SKY130 for an image-sensor chip. It sits beside the pixel array and reads die temperature for dark-current correction, from 0 to 90 C, on a 1.62 to 1.98 V supply shared with column logic.
+
+Operation
+---------
+
+A pfet switch precharges the SENSE node to the reference VREF for 64 clock periods. The array of four nfet_01v8_lvt devices, held at VGS = 0, then discharges SENSE by subthreshold leakage, which roughly doubles every 8 to 10 C. The comparator raises CMP once SENSE falls below MID, the tap of a res_high_po divider across VREF. Both ends of the swing are fractions of VREF, so the pulse does not depend on VDD. The logic counts the pulse in periods of the 20 MHz clock.
+
+The reading follows from ln(count) against 1/T. A two-point trim at 25 and 85 C fixes the offset and gain of that line for each part.
+
+.. code-block:: text
+
+        VREF (1.0 V)                                  VDD 1.62..1.98 V
+          |                                             |
+   +------+---------+                          +--------+---------+
+   |                |                          |                  |
+ hoist_switch   hoist_divider (EN)        hoist_comparator (EN, IBIAS)
+ (pfet, PRE_N)      | MID -------------------->+ INP              |
+   |                                            |         CMP ----+---> hoist_logic
+   +--- SENSE --------------------------------->+ INM                   clk, rst_n, req
+   |                                                                    pre_n, en -> core
+ hoist_cap (MIM)   hoist_array (nfet_01v8_lvt, VGS = 0)                 count[19:0], valid,
+   |                 |                                                  busy, overflow, error
+  VSS               VSS
+
+The drawn core holds the switch, array, capacitor, divider and comparator under one met5 light shield on VSS. The logic is placed and routed from sky130_fd_sc_hd cells by the stock OpenROAD flow.
+
+A conversion
+------------
+
+- A rising edge on req sets the request flag, which opens the clock gate. Only the gate's clock pin sees the free-running clock in idle.
+- After two synchroniser stages the sequencer pulls pre_n low and en high for 64 periods (3.2 us), which precharges SENSE and turns on the divider and the comparator's bias.
+- At release pre_n rises and the counter runs. It stops on the synchronised CMP, en falls, and valid rises two periods later, with count holding the pulse in clock periods plus 1 to 2.
+- error is set when CMP is high in either of the first two samples after release, which means SENSE never sat above MID. overflow is set when the count saturates at 2^20 - 1 with CMP still low.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VREF
+     - input
+     - 1.0 V reference, about 1.6 uA into the divider while converting
+   * - IBIAS
+     - input
+     - 1 uA drawn out of the pin by an external sink, which falls to VSS in idle
+   * - PRE_N, EN
+     - input
+     - precharge (low) and enable (high), from the logic through buffers
+   * - CMP
+     - output
+     - high once SENSE falls below MID, low in idle
+   * - SENSE, MID
+     - probe pins
+     - the timed node and the divider's tap, for benches and the model; no load may be hung on them
+   * - clk
+     - logic input
+     - 20 MHz free-running clock
+   * - rst_n
+     - logic input
+     - asynchronous reset, active low
+   * - req
+     - logic input
+     - one conversion a rising edge, ignored while busy
+   * - count[19:0], valid, busy, overflow, error
+     - logic outputs
+     - held until the next request
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply VDD
+     - 1.62 to 1.98 V, 50 mV of 1 MHz ripple allowed
+   * - Reference VREF
+     - 1.0 V through 1 kOhm
+   * - Bias IBIAS
+     - 1 uA
+   * - Clock
+     - 20 MHz
+   * - Conversion rate
+     - up to 20 a second for the power figure
+   * - Die temperature
+     - 0 to 90 C
+   * - Trim points
+     - 25 and 85 C
+
+Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 90 C, resistors and capacitors low). Rows read at other temperatures keep the corner's supply.
+
+Results
+-------
+
+Every transistor row simulates the drawn core as Magic extracts it, with its wiring capacitance, and the kit's buffers and bias sink around it. Mismatch rows use 8 fixed-seed samples at each corner. The transistor and flow figures come from the CI run of ``signoff run signoff/hoist_therm.toml``. The model figures come from the model bench in that run, whose parameters are taken on the extracted core at the row's own corner, temperature and sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 18 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Count less pulse width, 27 C, tt
+     - -1 to 3 counts
+     - 1.12
+     - tt, 27 C
+     - extracted
+   * - Count less pulse width, 90 C
+     - -1 to 3 counts
+     - 1.60
+     - ff, 90 C
+     - extracted
+   * - Error after two-point trim, read at 0, 25, 55 and 90 C
+     - 2.0 C (stretch 1.0 C)
+     - 0.132 C
+     - ss, sample 5
+     - extracted
+   * - Untrimmed spread, mismatch sigma
+     - reported
+     - 0.25 C
+     - tt
+     - extracted
+   * - Error after two-point trim, 0 to 90 C in 1 C steps
+     - 2.0 C (stretch 1.0 C)
+     - 0.138 C
+     - ss, sample 3
+     - model
+   * - Model against transistors, pulse width
+     - 3%
+     - 0.21%
+     - ff, 90 C
+     - model and extracted
+   * - Resolution at 90 C
+     - 0.5 C a count
+     - 0.076
+     - ff, 90 C
+     - extracted
+   * - Supply shift, 1.62 to 1.98 V
+     - 1.0 C (stretch 0.5 C)
+     - 0.0035 C
+     - tt, 90 C
+     - extracted
+   * - Ripple shift, 50 mV at 1 MHz
+     - 0.5 C
+     - 0.0155 C
+     - ss, 90 C
+     - extracted
+   * - Conversion time, ss, 0 C, 1.62 V
+     - 40 ms
+     - 13.06 ms
+     - ss, 0 C
+     - extracted
+   * - Power at 20 conversions a second
+     - 3 uW
+     - 2.27 uW
+     - tt, 27 C
+     - extracted core and routed logic
+   * - Logic bench, failed checks
+     - 0
+     - 0 of 2419
+     - RTL
+     - Icarus
+   * - Unknown outputs after reset
+     - 0
+     - 0 of 78 bits
+     - RTL
+     - Icarus
+   * - Routed logic violations (routing, antenna, kit KLayout deck)
+     - 0
+     - 0
+     - routed GDS
+     - flow
+   * - Setup slack, 5% derate
+     - 0 ns
+     - 17.77 ns
+     - ss_100C_1v60
+     - flow
+   * - Hold slack, 5% derate
+     - 0 ns
+     - 0.118 ns
+     - ff_n40C_1v95
+     - flow
+   * - SENSE below VREF at release
+     - 1 mV
+     - 0.0011 mV
+     - ss, 0 C
+     - extracted
+   * - MID against VREF/2
+     - 0.2%
+     - 0.021%
+     - ss, 90 C
+     - extracted
+   * - Flags after a conversion
+     - 0
+     - 0
+     - tt, 27 and 90 C
+     - extracted
+
+``signoff run signoff/hoist_core.toml`` judges the drawn core alone: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and the resolution, conversion time and MID rows on the extracted netlist.
+
+Accuracy
+--------
+
+The untrimmed reading has a mismatch sigma of 0.25 C at tt (8 samples, the 55 C width read through the typical corner's nominal line). After the two-point trim the residual is the curvature of ln(width) against 1/T, under 0.14 C at every corner.
+
+The comparator's offset is taken out by the trim together with the leakage law. On the leaf schematic, over 20 seeds, its mean is -1.26, -0.82 and -4.33 mV at tt, ss and ff with a sigma of 2.68, 2.69 and 2.66 mV (``make bench-comparator_offset``, doc/corners.rst). On the extracted core without mismatch the model bench reads the trip 1.27, 0.84 and 4.50 mV above MID at tt 25 C, ss 25 C and ff 90 C, the same size as the schematic's mean with the opposite sign convention.
+
+Noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the extracted core for the comparator's input-referred noise over its bandwidth, adds kT/C on SENSE, and divides the voltage sigma at the trip by the ramp's slope and the pulse's temperature slope. The estimate is 0.003 to 0.007 C of reading sigma, largest at ff, 90 C.
+
+.. figure:: plots/pulse_width.png
+
+   Pulse width against temperature at tt, ss and ff, each at its own supply without mismatch. Points are transistor transients of the extracted core from ``make sweep NETLIST=extracted`` (doc/sweep_extracted.txt). Lines are the model at 1 C steps from ``make trim T1=25 T2=85`` (doc/trim_model.txt).
+
+.. figure:: plots/trim_error.png
+
+   Error after a two-point trim at 25 and 85 C. Lines are the model at 1 C steps from ``make trim T1=25 T2=85``, and points the transistor sweep from ``make sweep NETLIST=extracted``. The steps at ff above 60 C are the count's quantisation, since the pulse there is 300 to 1400 counts.
+
+Power and time
+--------------
+
+At 20 conversions a second the sensor draws 2.27 uW at tt, 27 C. The analog core takes 0.091 uW from a transistor transient of one conversion and an idle window. The routed logic takes 2.17 uW from OpenSTA's report_power on its extracted parasitics, with activity from a gate-level simulation of one conversion of the same run's count and of an idle window, composed into a 50 ms frame. Of the logic's share, 1.21 uW is idle (the clock gate on the free-running clock 0.52 uW and the 10.7 fF clk wire 0.69 uW), and 58 uW flows during the 0.85 ms conversion.
+
+A conversion takes at most 13.06 ms, at ss, 0 C and 1.62 V: the 64-period precharge, the pulse and 8 periods of the logic's synchronisers. At tt, 27 C it takes 0.85 ms, and at ff, 90 C 20 us.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+   * - Drawn analog core
+     - 182.6 by 74.8 um
+   * - Routed logic
+     - 65.9 by 65.9 um
+
+.. figure:: plots/hoist_core_layout.png
+
+   The drawn core from ``make layout``, with the met5 shield outlined. The sensing group is on the left, the divider above the middle and the comparator on the right.
+
+The plots are drawn by ``make plots`` (doc/plots.py) from the recorded tables and the core's GDS.

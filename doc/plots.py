@@ -1,0 +1,111 @@
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import plot_layout  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+COLOURS = {"tt": "#1e88e5", "ss": "#e53935", "ff": "#43a047"}
+COLUMNS = ("corner", "temp_c", "width_us", "count", "reading_c", "error_c")
+
+
+class PlotError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """Rows of a sweep or trim table, by corner, as (temp_c, width_us, error_c)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise PlotError(f"cannot read {path}: {failure}")
+    rows = {}
+    header_seen = False
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if tuple(fields) == COLUMNS:
+            header_seen = True
+            continue
+        if not header_seen or len(fields) != len(COLUMNS):
+            raise PlotError(f"{path}: unexpected line '{line}'")
+        try:
+            temp, width, error = float(fields[1]), float(fields[2]), float(fields[5])
+        except ValueError:
+            raise PlotError(f"{path}: unexpected line '{line}'")
+        rows.setdefault(fields[0], []).append((temp, width, error))
+    missing = [corner for corner in CORNERS if corner not in rows]
+    if missing:
+        raise PlotError(f"{path}: no rows for {', '.join(missing)}")
+    return rows
+
+
+# PLOTS
+
+def pulse_width(transistors, model, png):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        temps, widths, _ = zip(*model[corner])
+        axes.plot(temps, widths, color=COLOURS[corner], label=f"{corner} model")
+        temps, widths, _ = zip(*transistors[corner])
+        axes.plot(temps, widths, "o", color=COLOURS[corner], label=f"{corner} transistors")
+    axes.set_yscale("log")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Pulse width (us)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def trim_error(transistors, model, png):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        temps, _, errors = zip(*model[corner])
+        axes.plot(temps, errors, color=COLOURS[corner], label=f"{corner} model, 1 C steps")
+        temps, _, errors = zip(*transistors[corner])
+        axes.plot(temps, errors, "o", color=COLOURS[corner], label=f"{corner} transistors")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Error after trim at 25 and 85 C (C)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Datasheet plots from the recorded runs.")
+    parser.add_argument("--sweep", default=str(ROOT / "doc" / "sweep_extracted.txt"))
+    parser.add_argument("--trim", default=str(ROOT / "doc" / "trim_model.txt"))
+    parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "hoist_core.gds"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        transistors = read_table(args.sweep)
+        model = read_table(args.trim)
+    except PlotError as failure:
+        print(f"plots.py: {failure}", file=sys.stderr)
+        return 1
+    pulse_width(transistors, model, out / "pulse_width.png")
+    trim_error(transistors, model, out / "trim_error.png")
+    return plot_layout.main([args.gds, str(out / "hoist_core_layout.png")])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -26,15 +26,19 @@ make typ
 make check
 ```
 
-`make typ` builds the leaf netlists, the logic and the drawn core, then runs the whole sensor on transistors, co-simulated with its logic, at 27 C and the typical corner, and prints the pulse width and the count. `make check` is the whole test: the unit tests of the measurement code and every block bench at typical.
+`make typ` builds the leaf netlists, the logic, the drawn core and the routed logic, then runs the whole sensor on transistors, co-simulated with its logic, at 27 C and the typical corner, and prints the pulse width and the count. `make check` is the whole test: the unit tests of the measurement code and the model, the logic's two benches (which print their failed checks and unknown outputs) and every block bench at typical.
 
 Other targets:
 
 - `make layout` draws the core from `layout/hoist_core.tcl`, checks the light shield's geometry, runs sign-off's DRC, LVS and extraction on the core, and prints its area and the wiring capacitance of SENSE and MID.
 - `make sweep TEMPS=0:90:10 NETLIST=schematic` (or `extracted`) records pulse width, count, trimmed reading and error against temperature at tt, ss and ff into `doc/sweep_NETLIST.txt`.
+- `make trim T1=25 T2=85` runs the model bench at tt, ss and ff, each at its own supply and temperature without mismatch, and prints the residual error after a two-point trim at 1 C steps from 0 to 90 C into `doc/trim_model.txt`.
+- `make flow` takes the logic through the stock OpenROAD flow (`flow/run.sh`) at its slow and fast corners with a 5% derate, and runs the kit's KLayout deck on the routed GDS. `make build` includes it, because the flow and power benches read its results.
+- `make logic` runs the logic's self-checking testbench and the reset test in Icarus and prints failures and unknown_outputs.
+- `make plots` draws the datasheet's plots from the recorded tables and the core's GDS (it needs matplotlib).
 - `make blocks CORNER=ss` runs every block bench at a corner's supply and temperature, and `VDD`, `TEMP`, `RES` and `CAP` move it off them (doc/corners.rst).
 
-The project needs these tools: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic, GNU make, Python 3 with pytest and the klayout module, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/hoist_therm.toml` (the whole sensor) and `signoff run signoff/hoist_core.toml` (the drawn core) are the sign-off, and only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. CI (`.ci/run`) builds from source, runs `make check`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
+The project needs these tools: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and the KLayout binary, GNU make, Python 3 with pytest and the klayout module, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/hoist_therm.toml` (the whole sensor) and `signoff run signoff/hoist_core.toml` (the drawn core) are the sign-off, and only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. CI (`.ci/run`) builds from source, runs `make check`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
 ## Results
 
@@ -50,14 +54,46 @@ Every row of `signoff/hoist_therm.toml` simulates the drawn core as Magic extrac
 | Supply shift, 1.62 to 1.98 V | 1.0 C (stretch 0.5 C) | 0.0044 C | 0.0035 C | tt, 90 C |
 | Ripple shift, 50 mV at 1 MHz | 0.5 C | 0.0092 C | 0.0155 C | ss, 90 C |
 | Conversion time, ss, 0 C, 1.62 V | 40 ms | 11.35 ms | 13.06 ms | ss, 0 C |
-| Power at 20 conversions/s | 3 uW | pending (analog 0.081 uW) | pending (analog 0.091 uW) | tt, 27 C |
+| Power at 20 conversions/s | 3 uW | analog 0.081 uW | 2.27 uW (analog 0.091, routed logic 2.17) | tt, 27 C |
 | SENSE below VREF at release (project row) | 1 mV | 0.0010 mV | 0.0011 mV | ss, 0 C |
 | MID against VREF/2 (project row) | 0.2% | 0.018% | 0.021% | ss, 90 C |
 | Flags after a conversion (project rows) | 0 | 0 | 0 | tt and 90 C |
 
+The model rows compare the Python model with the transistors of the extracted core. The model bench takes every parameter on the extracted core at the row's corner, temperature and mismatch sample, and runs one transistor transient of the same sample beside it.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Model against transistors, pulse width | 3% | 0.21% | ff, 90 C |
+| Error after trim on the model, 1 C steps | 2.0 C (stretch 1.0 C) | 0.138 C | ss, sample 3 |
+
+The logic rows come from Icarus and the OpenROAD flow.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Logic bench, failed checks | 0 | 0 of 2419 | RTL with the kit's functional cells |
+| Unknown outputs after reset | 0 | 0 of 78 bits, 312 samples | RTL |
+| Routed logic violations (routing, antenna, kit KLayout deck) | 0 | 0 | routed GDS |
+| Setup slack, 5% derate | 0 ns | 17.77 ns | ss_100C_1v60 |
+| Hold slack, 5% derate | 0 ns | 0.118 ns | ff_n40C_1v95 |
+
+Logic power is OpenSTA's report_power on the routed netlist with its extracted parasitics. Its activity comes from an Icarus run of the routed netlist through one conversion of the power bench's own count and a 100 us idle window, composed into a 50 ms frame. It is 58.0 uW over the 0.85 ms conversion and 1.21 uW in idle.
+
 `signoff run signoff/hoist_core.toml` passes: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, resolution 0.076 C/count at ff, 90 C, conversion time 13.06 ms at ss, 0 C and MID within 0.021% of VREF/2, with both of its planted faults caught.
 
-The power row needs routed gate-level power of the logic, and the model, logic bench and flow rows wait for those parts. `signoff/pending` lists each open row with its reason.
+## Planted faults
+
+Each fault is a patch in tests/faults/ that sign-off applies to a copy of the project, rebuilds and reruns against one row.
+
+| Fault | Part | Slip | Caught by |
+|---|---|---|---|
+| array_width_slip | array | W = 10 instead of 100 on all four devices | conversion_time (hoist_therm), conversion_core (hoist_core) |
+| array_length_slip | array | L = 5 instead of 0.5 on all four devices | trim_error_model: the cold pulse at ss runs past the 20-bit counter, and the model's 1 C sweep reads saturated counts |
+| mid_tap_slip | divider layout | the VREF strap drawn over the whole first strip | mid_ratio (hoist_therm), LVS (hoist_core) |
+| stop_armed_early | logic | the stop armed from the sample taken a period before release | logic_bench |
+
+The model takes every parameter from the extracted core itself, so a size slip that only moves C(V), I(V, T), the offset or the delay is followed by the model, and model_agreement stays met. Ten size slips on the switch, capacitor, array and comparator were run through the model bench at ff, 90 C without mismatch, and none moved model_agreement past 0.45%. Three more stopped the bench instead of failing a row (one input device made wider, whose trip left the bench's sweep, the input pair at L = 20, and the gain stage's pull-up made wider), so none of them was planted. A model row fails where the sensor itself breaks its law, as with the length slip.
+
+`signoff/pending` lists each open item with its reason. doc/datasheet.rst gathers the figures for the chip team.
 
 Pulse widths at every corner from 0 to 90 C are in doc/sweep_schematic.txt and doc/sweep_extracted.txt. On the extracted core the fastest case is ff at 90 C with 16.07 us (323 counts), and the slowest is ss at 0 C with 13.06 ms. The drawn SENSE node carries 47 fF of wiring, so the extracted pulses run 11 to 15% longer than the schematic's.
 
@@ -90,10 +126,13 @@ The plot is made by `$PYTHON_EXE layout/plot_layout.py build/layout/hoist_core.g
 | design/ | xschem leaf cells and hoist_core.spice, which joins them |
 | layout/ | hoist_core.tcl (the Magic script of the drawn core), the shield check, the report and the plot |
 | rtl/ | hoist_logic, hoist_ctrl, hoist_counter and the d_cosim wrapper |
+| tb/ | the logic's self-checking testbench, the reset test and the gate-level activity testbench |
+| model/ | hoist_model.py and the trim table |
+| flow/ | the OpenROAD flow's script, config.mk, SDC, the flow report and the logic power script |
 | benches/ | sign-off decks, their measurement code, and block benches in blocks/ |
 | signoff/ | the configurations, copies of the locked limits and the pending list |
 | tests/ | tests of the measurement code and planted faults |
-| doc/ | design review, failure notes, corner and crossing records, sweeps and plots |
+| doc/ | datasheet, design review, failure notes, corner and crossing records, sweeps, the model's trim table and plots |
 
 ## Bench CPU time
 
@@ -106,8 +145,13 @@ One ngspice thread a run, on the extracted core, read from the run folders of `s
 | trim | one sample, five transients | 8 to 20 s |
 | ripple | ss at 55 C | 164 s |
 | supply, resolution, conversion, power | one corner | 3 to 10 s |
+| model | one run, one corner (`signoff sim ... model --samples 0`) | 13 to 23 s of CPU |
+| model | ss with 8 samples | 48 s wall, 248 s of CPU |
+| logic | both RTL benches in Icarus, no corner | 16 s |
+| flow | `make flow`, two threads | 94 to 108 s wall, 122 to 140 s of CPU |
+| flow, logic power | report and gate-level power | 2 s each |
 | block benches | `make blocks` at one corner, comparator_offset with 20 mismatch samples included | about 150 s |
 
-A whole `signoff run signoff/hoist_therm.toml` took 480 s of wall time (385 s for its rows, 95 s for its two planted faults) and `signoff run signoff/hoist_core.toml` 96 s.
+In the CI run of commit b0d3691 on a clean clone (1029 s of wall time on 8 cores, building the routed logic included), `signoff run signoff/hoist_therm.toml` took 357 s for its rows and 340 s for its four planted faults, and `signoff run signoff/hoist_core.toml` 100 s.
 
 `make typ` took 6 min 18 s on the extracted core (6 min 7 s of CPU), against the target of one minute, which it misses. The sensor deck now caps the step at 50 ns and saves only the measured nodes, which took the schematic run from 3 min 41 s to 1 min 32 s of CPU with the count (15005) and the width (750.149 us) unchanged. What is left is about 30 time points a clock period from the four breakpoints of the bench clock's edges, over 17,000 periods, each on 138 extracted devices. doc/failures.rst keeps the attempts.
