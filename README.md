@@ -152,6 +152,6 @@ One ngspice thread a run, on the extracted core, read from the run folders of `s
 | flow, logic power | report and gate-level power | 2 s each |
 | block benches | `make blocks` at one corner, comparator_offset with 20 mismatch samples included | about 150 s |
 
-In the CI run of commit b0d3691 on a clean clone (1029 s of wall time on 8 cores, building the routed logic included), `signoff run signoff/hoist_therm.toml` took 357 s for its rows and 340 s for its four planted faults, and `signoff run signoff/hoist_core.toml` 100 s.
+In the CI run of commit 4ed02c3 on a clean clone (1277 s of wall time on 8 cores, building the routed logic included), `signoff run signoff/hoist_therm.toml` took 472 s for its rows and 451 s for its four planted faults, and `signoff run signoff/hoist_core.toml` 125 s.
 
 `make typ` took 6 min 18 s on the extracted core (6 min 7 s of CPU), against the target of one minute, which it misses. The sensor deck now caps the step at 50 ns and saves only the measured nodes, which took the schematic run from 3 min 41 s to 1 min 32 s of CPU with the count (15005) and the width (750.149 us) unchanged. What is left is about 30 time points a clock period from the four breakpoints of the bench clock's edges, over 17,000 periods, each on 138 extracted devices. doc/failures.rst keeps the attempts.
