@@ -5,10 +5,34 @@ hoist-therm sensor: whole sensor co-simulated with its logic
 .csparam fclk={fclk}
 .csparam supply={supply}
 
-* CLOCK, RESET AND REQUEST
-* Bench sources with real edges through a source impedance.
-vclock clock_source 0 pulse(0 {supply} 0 1n 1n {0.5/fclk - 1n} {1/fclk})
-rclock clock_source clock_pin 50
+* CLOCK
+* The clock reaches only the logic's model, as an event-driven digital source,
+* and no analog node sees it. Every analog pin keeps a real edge through a
+* source impedance: PRE_N and EN through kit buffers, CMP into a kit cell
+* input, reset and request through 50 Ohm, VREF and the supply through their
+* resistors.
+aclock clock_control d_clock clock_model
+vclock_control clock_control 0 0
+.model clock_model d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5
++ init_phase=180 rise_delay=1p fall_delay=1p
+
+* STEP MARKS
+* d_cosim cannot step back in time. An analog step that ends over 1 ns past a
+* clock edge where the logic's outputs change is cut back, and a rejected retry
+* then lands before the logic's time (an Icarus time reversal). A second
+* oscillator 0.5 ns behind the clock puts a breakpoint after each rising edge,
+* except while SENSE discharges with EN high and CMP low.
+amark_clock clock_control d_mark_clock mark_clock_model
+.model mark_clock_model d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5
++ init_phase={180 - 360 * 0.5n * fclk} rise_delay=1p fall_delay=1p
+aquiet [d_pre_n d_en ~d_cmp] d_quiet mark_and
+amark [d_mark_clock ~d_quiet] d_mark mark_and
+.model mark_and d_and rise_delay=1p fall_delay=1p
+abridge_mark [d_mark] [mark_level] mark_bridge
+.model mark_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+rmark mark_level 0 1meg
+
+* RESET AND REQUEST
 vreset reset_source 0 pwl(0 0 200n 0 201n {supply})
 rreset reset_source reset_pin 50
 vrequest request_source 0 pwl(0 0 500n 0 501n {supply} 1u {supply} 1.001u 0)
@@ -17,7 +41,7 @@ rrequest request_source request_pin 50
 * LOGIC
 * The bridges stand at the logic's pins only. PRE_N and EN reach the
 * analog cells through kit buffers, and CMP through a kit cell input.
-abridge_in [cmp_buffered request_pin reset_pin clock_pin] [d_cmp d_request d_reset d_clock] to_digital
+abridge_in [cmp_buffered request_pin reset_pin] [d_cmp d_request d_reset] to_digital
 * One threshold, because a band between in_low and in_high reaches the
 * logic as x, and 0-x-1 gives two posedges a clock period.
 .model to_digital adc_bridge in_low={0.5 * supply} in_high={0.5 * supply}
@@ -26,7 +50,7 @@ alogic [d_cmp d_request d_reset d_clock]
 +  d_bit19 d_bit18 d_bit17 d_bit16 d_bit15 d_bit14 d_bit13 d_bit12 d_bit11 d_bit10
 +  d_bit9 d_bit8 d_bit7 d_bit6 d_bit5 d_bit4 d_bit3 d_bit2 d_bit1 d_bit0
 +  d_en d_pre_n] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hoist_cosim.vvp"]
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hoist_cosim.vvp"] delay=1n
 abridge_out [d_pre_n d_en] [pre_logic en_logic] to_analog
 .model to_analog dac_bridge out_low=0 out_high={supply} t_rise=0.2n t_fall=0.2n
 xpre_buffer pre_logic VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_2
@@ -47,9 +71,8 @@ let stop_level = supply * 0.9
 echo "fclk = $&fclk"
 echo "supply = $&supply"
 
-* The run ends once valid is up and busy has dropped again. The clock's own
-* edges set the steps that the logic needs, so the step cap only keeps the
-* discharge between edges smooth, and only the measured nodes are kept.
+* The run ends once valid is up and busy has dropped again. The step cap keeps
+* the discharge smooth between marks, and only the measured nodes are kept.
 let low_level = supply * 0.1
 save v(request_pin) v(pre_n) v(cmp) v(sense) v(vref) v(valid) v(busy) v(error) v(overflow)
 save v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5) v(bit6) v(bit7) v(bit8) v(bit9)

@@ -27,6 +27,8 @@ module hoist_cosim (
         .error    (error)
     );
 
-    assign out = {error, overflow, busy, valid, count, en, pre_n};
+    // The count reaches the bench once valid is set, because every bridged bit
+    // toggle while counting would be an analog breakpoint.
+    assign out = {error, overflow, busy, valid, valid ? count : 20'd0, en, pre_n};
 
 endmodule
