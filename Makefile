@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(patsubst design/%.sch,build/xschem/%.spice,$(wildcard design/*.sch))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all build netlist rtl layout blocks typ nominal sweep logic flow trim plots check clean
+.PHONY: all build netlist rtl layout blocks typ nominal sweep crossings logic flow trim plots check clean
 
 all: build
 
@@ -71,10 +71,12 @@ build/rtl/hoist_cosim.vvp: $(RTL) rtl/hoist_cosim.sv
 	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $^
 
 # WHOLE SENSOR AT TYPICAL
-# signoff sim shortens its summary line, so the figures are read from the run's post log.
+# signoff sim shortens its summary line, so the figures are read from the run's
+# post log. The run needs the leaf netlists, the logic and the drawn core, which
+# sign-off extracts, but not the routed logic.
 TYP_RUN := build/signoff/hoist_therm.sim.sensor/spec/sensor/tt_temp_27.0
 
-typ: build
+typ: netlist rtl build/layout/hoist_core.gds
 	signoff sim signoff/hoist_therm.toml sensor --corner tt --at temp=27 >build/typ.log
 	@grep -E '^(width_us|count) = ' $(TYP_RUN)/post.log
 
@@ -92,26 +94,43 @@ NETLIST ?= schematic
 sweep: build $(if $(filter extracted,$(NETLIST)),build/extracted/hoist_core.spice)
 	python3 benches/sweep.py --temps $(TEMPS) --netlist $(NETLIST) --out doc/sweep_$(NETLIST).txt
 
+# CROSSINGS
+# Trim errors of the extracted core at conditions off the limits' corners,
+# recorded under doc/ and judged by no row.
+crossings: netlist build/extracted/hoist_core.spice
+	python3 benches/crossings.py --out doc/crossings_one_point.txt
+
 # TRIM ON THE MODEL
 # One model run at each corner's own supply and temperature, without mismatch.
 # signoff sim empties its run folder, so each corner's parameters are copied out.
+# With T2 the two-point table also writes the common intercept, and without T2
+# the one-point table reads it back. The model bench writes its parameters before
+# its figures, and its one-point figures need model/intercept.txt, so a failed
+# bench is printed but only stops the table when it wrote no parameters.
 T1 ?= 25
-T2 ?= 85
+T2 ?=
 TRIM_CORNERS := tt:27 ss:0 ff:90
 MODEL_RUNS := build/signoff/hoist_therm.sim.model/spec/model
+TRIM_TABLE := $(if $(T2),doc/trim_model.txt,doc/trim_one_point.txt)
 
 trim: build
 	@mkdir -p build/trim
 	@for entry in $(TRIM_CORNERS); do corner=$${entry%%:*}; temp=$${entry##*:}; \
+	  rm -f build/trim/$$corner.json; \
 	  signoff sim signoff/hoist_therm.toml model --corner $$corner --at temp=$$temp --samples 0 \
-	    >build/trim/$$corner.log 2>&1 || { cat build/trim/$$corner.log; exit 1; }; \
+	    >build/trim/$$corner.log 2>&1 || cat build/trim/$$corner.log; \
 	  cp $(MODEL_RUNS)/$${corner}_temp_$$temp*/parameters.json build/trim/$$corner.json || exit 1; done
-	python3 model/trim_table.py --t1 $(T1) --t2 $(T2) build/trim/tt.json build/trim/ss.json build/trim/ff.json | tee doc/trim_model.txt
+	python3 model/trim_table.py --t1 $(T1) $(if $(T2),--t2 $(T2)) --intercept model/intercept.txt \
+	  build/trim/tt.json build/trim/ss.json build/trim/ff.json >build/trim/table.txt
+	cp build/trim/table.txt $(TRIM_TABLE) && cat $(TRIM_TABLE)
 
 # DATASHEET PLOTS
 # Drawn from the recorded sweep and trim tables and the core's GDS; needs matplotlib.
+# CI draws them into build/ so that the committed PNGs stay the datasheet's.
+PLOT_DIR ?= doc/plots
+
 plots: build/layout/hoist_core.gds
-	python3 doc/plots.py
+	python3 doc/plots.py --out $(PLOT_DIR)
 
 # LOGIC BENCHES
 # Self-checking bench and reset test in Icarus, on the kit's functional cell models.

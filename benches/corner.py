@@ -10,6 +10,7 @@ LIMITS = ROOT / "signoff" / "hoist_therm.limits.toml"
 CONFIG = ROOT / "signoff" / "hoist_therm.toml"
 RESCAP = {("nom", "nom"): "res_typical__cap_typical"}
 RESCAP.update({(res, cap): f"res_{res}__cap_{cap}" for res in ("high", "low") for cap in ("high", "low")})
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class CornerError(Exception):
@@ -27,9 +28,15 @@ def spice_options(config=CONFIG):
     return tomllib.loads(config.read_text())["spice"]["options"]
 
 
-def header(entry, kit, vdd=None, temp=None, res=None, cap=None, mismatch=0, options=""):
-    """The same model set and parameters that sign-off writes for a run."""
-    process = entry["process"]
+def header(entry, kit, vdd=None, temp=None, res=None, cap=None, mismatch=0, options="", process=None):
+    """The same model set and parameters that sign-off writes for a run.
+
+    process replaces the corner's own, for the kit's skewed corners that the
+    limits do not list.
+    """
+    process = process or entry["process"]
+    if process not in PROCESSES:
+        raise CornerError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
     vdd = entry["vdd"] if vdd is None else vdd
     temp = entry["temp"] if temp is None else temp
     res = res or entry.get("res", "nom")

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 KELVIN = 273.15
 
@@ -114,6 +115,42 @@ def trim_error(widths, t1_c, t2_c, read_at):
             raise MeasureError(f"no width at {temp} C")
     trim = fit_trim(t1_c, widths[t1_c], t2_c, widths[t2_c])
     return max(abs(read_temperature(trim, widths[temp]) - temp) for temp in read_at)
+
+
+# ONE-POINT TRIM
+# Across process the intercept hardly moves while the gain follows the
+# array's threshold, so a common intercept and one width fix the line.
+
+def one_point_trim(t1_c, width1, intercept):
+    if width1 <= 0:
+        raise MeasureError("trim width is not positive")
+    if not math.isfinite(intercept):
+        raise MeasureError(f"intercept is {intercept}")
+    gain = (t1_c + KELVIN) * (math.log(width1) - intercept)
+    if gain <= 0:
+        raise MeasureError(f"width {width1:g} s lies below the intercept {intercept:g}")
+    return intercept, gain
+
+
+def one_point_error(widths, t1_c, intercept, read_at):
+    """Worst absolute reading error at the temperatures read_at, after a one-point trim at t1_c."""
+    for temp in (t1_c, *read_at):
+        if temp not in widths:
+            raise MeasureError(f"no width at {temp} C")
+    trim = one_point_trim(t1_c, widths[t1_c], intercept)
+    return max(abs(read_temperature(trim, widths[temp]) - temp) for temp in read_at)
+
+
+def read_intercept(path):
+    """The common intercept from its file, in which every line but comments must read 'name = number'."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise MeasureError(f"cannot read the intercept: {failure}")
+    for line in text.splitlines():
+        if line.strip() and not line.startswith("#") and not FIGURE_LINE.match(line):
+            raise MeasureError(f"{Path(path).name}: unexpected line '{line}'")
+    return figure(read_figures(text), "common_intercept")
 
 
 def slope_per_c(width_low, width_high, step_c):

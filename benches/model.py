@@ -9,12 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from hoist_model import SLOPE_CAP_ABOVE_TRIP, Model, ModelError, trim_sweep  # noqa: E402
-from measure import MeasureError, figure, read_figures  # noqa: E402
+from hoist_model import SLOPE_CAP_ABOVE_TRIP, Model, ModelError, count_trim, one_point_sweep, trim_sweep  # noqa: E402
+from measure import MeasureError, figure, read_figures, read_intercept  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 RECORD = re.compile(r"^(leak|cap|ramp)\s+(.*)$")
+INTERCEPT = ROOT / "model" / "intercept.txt"
 SCALARS = ("model_temp_c", "supply_v", "fclk", "transistor_width", "vref_release_v", "sense_release_v",
            "trip_v", "mid_v", "slope_cold", "slope_hot", "noise_gain", "comparator_noise_v", "cap_above_trip")
 
@@ -110,13 +111,16 @@ def noise_estimate_c(model, temp_c):
     return sigma_t / abs(dt_dtemp)
 
 
-def figures(parameters, t1, t2):
+def figures(parameters, t1, t2, common_intercept):
+    """Bench figures, with the one-point trim at t1 through the common intercept."""
     model = Model(parameters)
     temp = parameters["temp_c"]
     width = model.pulse_width(temp)
     reference = parameters["transistor_width"]
     error = (width - reference) / reference * 100
     sweep = trim_sweep(model, t1, t2)
+    one_point = one_point_sweep(model, t1, common_intercept)
+    intercept, _ = count_trim(model, t1, t2)
     noise = noise_estimate_c(model, temp)
     return {
         # Printed as a magnitude: a lone max would pass any negative error.
@@ -125,6 +129,9 @@ def figures(parameters, t1, t2):
         "model_width_us": width * 1e6,
         "transistor_width_us": reference * 1e6,
         "trim_error_c": max(abs(row["error_c"]) for row in sweep),
+        "one_point_error_c": max(abs(row["error_c"]) for row in one_point),
+        "intercept": intercept,
+        "intercept_shift": abs(intercept - common_intercept),
         "offset_mv": model.offset * 1e3,
         "injection_mv": model.injection * 1e3,
         "delay_ns": model.delay(model.slope(temp)) * 1e9,
@@ -156,7 +163,7 @@ def main():
                                f" not {vdd:g} V and {temp:g} C")
         parameters.update(corner=os.environ.get("SIGNOFF_CORNER", ""), seed=os.environ.get("SIGNOFF_SEED", ""))
         (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-        results = figures(parameters, t1, t2)
+        results = figures(parameters, t1, t2, read_intercept(INTERCEPT))
     except (MeasureError, ModelError) as failure:
         print(f"model.py: {failure}", file=sys.stderr)
         return 1

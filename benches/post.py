@@ -11,8 +11,10 @@ from measure import (
     count_of,
     count_from_levels,
     figure,
+    one_point_error,
     pulse_width,
     read_figures,
+    read_intercept,
     read_temperature,
     slope_per_c,
     spread_c,
@@ -24,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 COUNT_BITS = 20
 TRIM_READ_AT = (0, 25, 55, 90)
 TRIM_TEMPS = (0, 25, 55, 85, 90)
+ONE_POINT_READ_AT = {25: (0, 55, 90), 55: (0, 25, 90)}
 RIPPLE_PHASES = 4
 MID_RATIO = 0.5
 
@@ -89,6 +92,11 @@ def trim(figures):
     # Untrimmed: the sample's 55 C width read through the map of the typical
     # corner without mismatch, whose spread over samples is the figure of interest.
     emit("untrimmed_c", read_temperature(nominal_map(), widths[55]) - 55)
+
+    # One-point trim through the common intercept that make trim writes
+    intercept = read_intercept(ROOT / "model" / "intercept.txt")
+    for point, read_at in ONE_POINT_READ_AT.items():
+        emit(f"one_point_error_{point}_c", one_point_error(widths, point, intercept, read_at))
 
 
 def nominal_map():

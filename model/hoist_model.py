@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import MeasureError, count_of, fit_trim, read_temperature  # noqa: E402
+from measure import MeasureError, count_of, fit_trim, one_point_trim, read_temperature  # noqa: E402
 
 KELVIN = 273.15
 SIMPSON_INTERVALS = 4  # on each segment between grid points
@@ -197,11 +197,31 @@ class Model:
 
 # TRIM
 
+def count_trim(model, t1, t2):
+    """Offset (the intercept) and gain of the two-point trim on the counts at t1 and t2."""
+    try:
+        return fit_trim(t1, model.count(t1) / model.fclk, t2, model.count(t2) / model.fclk)
+    except MeasureError as failure:
+        raise ModelError(str(failure))
+
+
 def trim_sweep(model, t1, t2, temps=None):
     """Reading and error at every temperature after a two-point trim on the counts at t1 and t2."""
+    return sweep(model, count_trim(model, t1, t2), temps)
+
+
+def one_point_sweep(model, t1, intercept, temps=None):
+    """Reading and error at every temperature after a one-point trim on the count at t1."""
+    try:
+        trim = one_point_trim(t1, model.count(t1) / model.fclk, intercept)
+    except MeasureError as failure:
+        raise ModelError(str(failure))
+    return sweep(model, trim, temps)
+
+
+def sweep(model, trim, temps=None):
     temps = list(range(0, 91)) if temps is None else list(temps)
     try:
-        trim = fit_trim(t1, model.count(t1) / model.fclk, t2, model.count(t2) / model.fclk)
         rows = []
         for temp in temps:
             count = model.count(temp)
