@@ -5,8 +5,8 @@ The block benches take their condition from ``benches/corner.py``, which reads t
 the locked limits and writes the kit's model set with ``corner_vdd``, ``corner_temp`` and
 ``corner_mismatch`` as parameters. ``make blocks CORNER=ss`` runs every block bench at the slow
 corner's own supply and temperature, and ``VDD``, ``TEMP``, ``RES`` and ``CAP`` move a run off
-them. Every figure on this page comes from the leaf schematics (xschem netlists with junction
-areas), not from the drawn core.
+them. The block benches' figures on this page come from the leaf schematics (xschem netlists with
+junction areas), and the trim at the crossings from the drawn core.
 
 Crossing runs
 -------------
@@ -159,6 +159,77 @@ What we read from these runs:
 - The fast corner with res and cap high lengthens the hot pulse from 10.2 to 11.1 us, which
   helps resolution. The slow corner with them low shortens the cold pulse by 8%, which helps
   conversion time. Neither case is a new worst, so the sign-off corners stand.
+
+Trim at the crossings
+---------------------
+
+``make crossings`` runs the trim deck on the extracted core (``build/extracted/hoist_core.spice``)
+without mismatch at eight conditions off the limits' corners, four at a time, and writes
+doc/crossings_one_point.txt. Each condition gives its widths at 0, 25, 55, 85 and 90 C, the error
+after the two-point trim at 25 and 85 C (read at 0, 25, 55 and 90 C), and the errors after a
+one-point trim through the committed common intercept (-26.1231, model/intercept.txt), trimmed at
+25 C and read at 0, 55 and 90 C, or trimmed at 55 C and read at 0, 25 and 90 C. These runs are
+records and no row reads them.
+
+.. list-table:: Errors after trim, extracted core (C)
+   :header-rows: 1
+
+   * - Condition
+     - Two-point
+     - One-point at 25 C
+     - One-point at 55 C
+     - Width at 0 C (ms)
+   * - tt, res and cap high
+     - 0.059
+     - 0.199
+     - 0.239
+     - 5.67
+   * - tt, res and cap low
+     - 0.057
+     - 0.060
+     - 0.099
+     - 5.36
+   * - ss, res and cap low
+     - 0.127
+     - 0.115
+     - 0.183
+     - 12.36
+   * - ff, res and cap high
+     - 0.029
+     - 0.124
+     - 0.135
+     - 2.47
+   * - ss at 1.98 V
+     - 0.128
+     - 0.175
+     - 0.312
+     - 13.06
+   * - ff at 1.62 V
+     - 0.025
+     - 0.101
+     - 0.081
+     - 2.33
+   * - sf, 1.8 V, res and cap nominal
+     - 0.028
+     - 0.202
+     - 0.144
+     - 1.72
+   * - fs, 1.8 V, res and cap nominal
+     - 0.386
+     - 1.135
+     - 1.015
+     - 17.50
+
+What we read from these runs:
+
+- Every condition within the limits' process corners stays within 0.32 C after either one-point
+  trim, and supply against temperature changes the errors little.
+- The kit's fs corner is the outlier. Its nfet_01v8_lvt threshold sits 27 mV above typical (ss
+  19 mV) while its pfets are fast, the 0 C pulse is 17.5 ms, longer than at ss, and the part's
+  intercept moves off the common one. It reads 1.135 C off after a 25 C trim, past the 1.0 C
+  stretch and within the 2.0 C limit, and 0.386 C after the two-point trim. fs is not a corner
+  of the specification, so no row was added. Its 17.5 ms pulse at 0 C and 1.8 V still fits the 40 ms
+  conversion limit.
 
 Comparator offset
 -----------------

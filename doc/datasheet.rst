@@ -8,7 +8,7 @@ Operation
 
 A pfet switch precharges the SENSE node to the reference VREF for 64 clock periods. The array of four nfet_01v8_lvt devices, held at VGS = 0, then discharges SENSE by subthreshold leakage, which roughly doubles every 8 to 10 C. The comparator raises CMP once SENSE falls below MID, the tap of a res_high_po divider across VREF. Both ends of the swing are fractions of VREF, so the pulse does not depend on VDD. The logic counts the pulse in periods of the 20 MHz clock.
 
-The reading follows from ln(count) against 1/T. A two-point trim at 25 and 85 C fixes the offset and gain of that line for each part.
+The reading follows from ln(count) against 1/T. A two-point trim at 25 and 85 C fixes the offset and gain of that line for each part. A one-point trim fixes the gain alone, through an intercept that every part shares (see Accuracy).
 
 .. code-block:: text
 
@@ -103,7 +103,7 @@ Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) an
 Results
 -------
 
-Every transistor row simulates the drawn core as Magic extracts it, with its wiring capacitance, and the kit's buffers and bias sink around it. Mismatch rows use 8 fixed-seed samples at each corner. The transistor and flow figures come from the CI run of ``signoff run signoff/hoist_therm.toml``. The model figures come from the model bench in that run, whose parameters are taken on the extracted core at the row's own corner, temperature and sample.
+Every transistor row simulates the drawn core as Magic extracts it, with its wiring capacitance, and the kit's buffers and bias sink around it. Mismatch rows use 8 fixed-seed samples at each corner. The transistor and flow figures come from ``signoff run signoff/hoist_therm.toml`` in the CI run of commit 9736269. The model figures come from the model bench in that run, whose parameters are taken on the extracted core at the row's own corner, temperature and sample.
 
 .. list-table::
    :header-rows: 1
@@ -116,12 +116,12 @@ Every transistor row simulates the drawn core as Magic extracts it, with its wir
      - Source
    * - Count less pulse width, 27 C, tt
      - -1 to 3 counts
-     - 1.12
+     - 1.17
      - tt, 27 C
      - extracted
    * - Count less pulse width, 90 C
      - -1 to 3 counts
-     - 1.60
+     - 1.61
      - ff, 90 C
      - extracted
    * - Error after two-point trim, read at 0, 25, 55 and 90 C
@@ -138,6 +138,26 @@ Every transistor row simulates the drawn core as Magic extracts it, with its wir
      - 2.0 C (stretch 1.0 C)
      - 0.138 C
      - ss, sample 3
+     - model
+   * - Error after one-point trim at 25 C, read at 0, 55 and 90 C (project row)
+     - 2.0 C (stretch 1.0 C)
+     - 0.195 C
+     - ss, sample 5
+     - extracted
+   * - Error after one-point trim at 55 C, read at 0, 25 and 90 C (project row)
+     - 2.0 C (stretch 1.0 C)
+     - 0.352 C
+     - ss, sample 5
+     - extracted
+   * - Error after one-point trim at 25 C, 0 to 90 C in 1 C steps (project row)
+     - 2.0 C (stretch 1.0 C)
+     - 0.154 C
+     - ss, sample 5
+     - model
+   * - Corner's own intercept against A* (project row)
+     - 0.03
+     - 0.0062
+     - tt, 27 C
      - model
    * - Model against transistors, pulse width
      - 3%
@@ -215,7 +235,65 @@ Every transistor row simulates the drawn core as Magic extracts it, with its wir
 Accuracy
 --------
 
-The untrimmed reading has a mismatch sigma of 0.25 C at tt (8 samples, the 55 C width read through the typical corner's nominal line). After the two-point trim the residual is the curvature of ln(width) against 1/T, under 0.14 C at every corner.
+Each part can be trimmed at two temperatures or at one. Every figure below comes from the trim bench of ``signoff run signoff/hoist_therm.toml`` in the CI run of commit 9736269: transistor transients of the extracted core at 0, 25, 55, 85 and 90 C, 8 fixed-seed mismatch samples at each of tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Trim
+     - Worst error
+     - Run
+   * - Two-point, 25 and 85 C
+     - 0.132 C
+     - read at 0, 25, 55 and 90 C (row trim_error)
+   * - One-point, 25 C
+     - 0.195 C
+     - read at 0, 55 and 90 C (row one_point_error_25)
+   * - One-point, 55 C
+     - 0.352 C
+     - read at 0, 25 and 90 C (row one_point_error_55)
+   * - None
+     - 0.25 C (sigma)
+     - mismatch sigma at tt of the 55 C width read through the typical corner's nominal line (row untrimmed_sigma)
+
+After the two-point trim the residual is the curvature of ln(width) against 1/T. On the model at 1 C steps it stays under 0.138 C at every corner and sample.
+
+One-point trim
+~~~~~~~~~~~~~~
+
+Across process the gain B of ln(t) = A + B/T follows the array's threshold, while the intercept A, the pulse extrapolated to 1/T = 0, hardly moves. The model without mismatch, with its parameters taken on the extracted core at each corner's own supply and temperature, gives these lines, with t in seconds and T in kelvin (``make trim T1=25 T2=85``, model/intercept.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Intercept A
+     - Gain B (K)
+   * - tt, 1.8 V, 27 C
+     - -26.1169
+     - 5715.1
+   * - ss, 1.62 V, 0 C
+     - -26.1248
+     - 5953.9
+   * - ff, 1.98 V, 90 C
+     - -26.1275
+     - 5481.6
+   * - A*, the mean
+     - -26.1231
+     -
+
+The tester follows these steps:
+
+1. Hold the die at a known temperature T1 and run one conversion, which gives the count N1.
+2. Take the pulse t1 = N1 / f, with f the clock frequency (20 MHz).
+3. Store B = (T1 + 273.15) (ln t1 - A*) with A* = -26.1231.
+
+The part then reads T = B / (ln(N / f) - A*) - 273.15 from a count N. A trim at 55 C uses the same constant.
+
+An error in the tester's own temperature passes into the reading scaled by the absolute temperature. If the die sits 1 K warmer than the tester believes during a trim at 25 C, every later reading is low by (T + 273.15) / 298.15 K, which is 0.91 K at 0 C and 1.21 K at 90 C. After a trim at 55 C the factor is 0.83 at 0 C and 1.10 at 90 C.
+
+A* is a property of the kit's models, not a measured one. It must be confirmed on silicon by a two-point trim of a first lot, whose intercepts give the A* for production. ``make trim T1=25`` prints the model's one-point table at 1 C steps (doc/trim_one_point.txt), and the model bench's row intercept_shift fails when a change moves a corner's own intercept more than 0.03 from the committed A*, which a 5% change of the pulse at fixed gain does. ``make crossings`` records the one-point errors away from the three corners (doc/corners.rst). At the kit's fs corner, which the specification does not name, a 25 C trim reads 1.135 C off.
 
 The comparator's offset is taken out by the trim together with the leakage law. On the leaf schematic, over 20 seeds, its mean is -1.26, -0.82 and -4.33 mV at tt, ss and ff with a sigma of 2.68, 2.69 and 2.66 mV (``make bench-comparator_offset``, doc/corners.rst). On the extracted core without mismatch the model bench reads the trip 1.27, 0.84 and 4.50 mV above MID at tt 25 C, ss 25 C and ff 90 C, the same size as the schematic's mean with the opposite sign convention.
 
@@ -227,7 +305,7 @@ Noise is an estimate, because ngspice has no periodic noise analysis and its dev
 
 .. figure:: plots/trim_error.png
 
-   Error after a two-point trim at 25 and 85 C. Lines are the model at 1 C steps from ``make trim T1=25 T2=85``, and points the transistor sweep from ``make sweep NETLIST=extracted``. The steps at ff above 60 C are the count's quantisation, since the pulse there is 300 to 1400 counts.
+   Error after a two-point trim at 25 and 85 C (solid) and after a one-point trim at 25 C through A* (dashed). Lines are the model at 1 C steps from ``make trim T1=25 T2=85`` and ``make trim T1=25``, and points the transistor sweep from ``make sweep NETLIST=extracted`` with the two-point trim. The steps at ff above 60 C are the count's quantisation, since the pulse there is 300 to 1400 counts.
 
 Power and time
 --------------

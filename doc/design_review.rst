@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added case S1, and a third, of the drawn core, the model and the logic's flow and power, added cases D1 to D5. Every number in the failing cases is a hand estimate from that reading. The last column names the run that now covers each case, and what the schematic gave there.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added case S1, and a third, of the drawn core, the model and the logic's flow and power, added cases D1 to D5. A fourth review, of a ratio mode for a one-point trim, added cases E1 to E5, and the mode was not built. A fifth, of the one-point trim from a common intercept and of the co-simulation clock, added cases F1 to F4. Every number in the failing cases is a hand estimate from that reading. The last column names the run that now covers each case, and what the schematic gave there.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,48 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - medium
      - ``benches/corner.py`` writes the corner's supply and temperature from the locked limits, and VDD, TEMP, RES and CAP move them.
      - ``make blocks CORNER=ss`` and ``ff``, and the six crossing runs in doc/corners.rst.
+   * - E1
+     - A ratio mode raises the array's source by about 20 mV for a second conversion, so that ln(t_shift / t_base) = q VS / kT. Drain junction leakage does not scale with VS (about 82 pA at 90 C against 3.75 nA of discharge at ss), and it enters the ratio about 20 times more strongly than the normal reading, +10.8 C at ss, 90 C after a 25 C trim.
+     - high
+     - Not built. The normal reading takes the same junction current into both of its trims.
+     - None needed, since the mode was dropped.
+   * - E2
+     - res_high_po strip ends carry their own voltage and temperature terms, so a tap of unequal strips moves the source step with temperature (27.2 mV at 25 C, 24.9 mV at 90 C for a short bottom strip), +34 C at 90 C.
+     - high
+     - Not built.
+     - None needed.
+   * - E3
+     - The comparator's 210 ns and the logic's 1 to 2 counts at ff, 90 C do not cancel in the ratio, +3.3 to +4.7 C, and they vanish at a 25 C trim point.
+     - high
+     - Not built. In the normal reading both are fixed offsets that the trims take out.
+     - None needed.
+   * - E4
+     - One count at ff, 90 C is worth 1.8 C of the ratio reading, and release sits on a clock edge, so every pair gives the same counts and averaging gains nothing.
+     - high
+     - Not built.
+     - None needed.
+   * - E5
+     - Two requests a reading take 43.6 ms at ss, 0 C, a drift of 1 K between them costs about 24 C, and a pair draws 3.4 uW at 10 pairs a second.
+     - medium
+     - Not built.
+     - None needed.
+   * - F1
+     - A committed trim constant goes stale. A change that scales the pulse by k at fixed gain moves every part's line by ln k, and the one-point rows fail only beyond a factor of about 1.65.
+     - medium
+     - The model bench prints each corner's own two-point intercept without mismatch, and row intercept_shift holds it within 0.03 of the committed A*. ``make trim T1=25 T2=85`` rewrites A* with the table it comes from.
+     - Row intercept_shift (bench model, tt, ss and ff without mismatch): 0.0062 at tt, 0.0017 at ss and 0.0044 at ff, each at its own supply and temperature. On a copy with the MIM drawn at 7.2 by 7.2 um instead of 6.5 by 6.5 um the pulse at tt, 27 C grew 4.7% (844.87 to 885.04 us) and intercept_shift read 0.047, so the row was missed (``signoff sim signoff/hoist_therm.toml model --corner tt --samples 0`` on the copy). ``tests/test_model.py`` scales C(V) by 1.05 and expects a shift above 0.03.
+   * - F2
+     - A gain law fitted at one trim temperature reads 2.2 C off at 90 C when the part is trimmed at 35 C, and 3.9 to 4.5 C at 55 C.
+     - medium
+     - The law is one constant, the common intercept A*, with B = T1 (ln t1 - A*), which holds at any trim temperature.
+     - Rows one_point_error_25 and one_point_error_55 (bench trim, 8 samples at each corner, extracted core): 0.195 C after the 25 C trim and 0.352 C after the 55 C trim at worst, both at ss, sample 5. Row one_point_error_model (bench model, 1 C steps): 0.154 C at worst (ss, sample 5). ``tests/test_one_point.py`` reads a known line back exactly after trims at 25 and at 55 C.
+   * - F3
+     - The specification asks for clocks through a real source impedance with real edges, and an XSPICE d_osc clock has none. With the counter bits bridged, each toggle of bit 0 is still a breakpoint.
+     - medium
+     - Not taken as a fault. The clock reaches only the logic's model, where an analog edge would become an ideal event at the bridge anyway, and no analog node sees it. PRE_N, EN, CMP, reset, request, VREF and the supply keep real edges through a source impedance. The count reaches the bench only once valid is set. d_cosim's time reversals are avoided by breakpoints just after the logic's output edges (doc/failures.rst).
+     - Rows count_typ and count_hot (bench sensor, extracted core): 1.168 counts at tt, 27 C against 1.120 with the analog clock, and 1.347, 1.298 and 1.614 at ss, tt and ff at 90 C against 1.303, 1.256 and 1.602, each with the same count and no time-reversal error. ``make typ`` takes 27.6 s on a fresh clone.
+   * - F4
+     - The one-point rows judge only parts close to the three corners that A* comes from. ss with resistors and capacitors low and ff with them high, and the kit's sf and fs corners, were never run.
+     - low
+     - The crossing conditions and the sf and fs corners are recorded with their one-point errors, outside CI.
+     - ``make crossings`` (doc/crossings_one_point.txt, extracted core without mismatch): every crossing within 0.31 C after either one-point trim, except the kit's fs corner at 1.8 V, which reads 1.135 C after a 25 C trim and 1.015 C after a 55 C trim, against 0.386 C after the two-point trim. fs is not a corner of the specification, and these runs gate nothing (doc/corners.rst).

@@ -44,10 +44,20 @@ Benches and simulation
 - **Lost vectors and settings.** ``reset`` clears ``option temp`` and ``option gmin`` set in the control block, and after ``alterparam`` it also drops vectors made by ``let``. The decks set the temperature after each reset and read their levels again from ``.csparam`` values. ``source`` of a control script loads it as a new, empty circuit, so each deck keeps its own loop.
 - **Measure lines.** ngspice prints ``integ`` and ``avg`` measures with their window after the value, which the measurement code does not read as a figure. The power deck echoes those values under their own names.
 - **Time step too small in the co-simulation.** The tt, 27 C sensor run stopped at 0.49 ms with a time step of 1e-21 s on the ground source under trapezoidal integration and a 1 ns maximum step. It has run through since the options changed to gear with tighter tolerances, and the cause was not isolated further.
-- **make typ over a minute.** ``make typ`` took 3 min 37 s on the schematic and 6 min 18 s on the extracted core, against a target of one minute. We tried three things, each on the tt, 27 C sensor run:
+- **make typ over a minute.** ``make typ`` took 3 min 37 s on the schematic and 6 min 18 s on the extracted core, against a target of one minute. Three attempts on the tt, 27 C sensor run did not reach it:
 
   - A 25 ns and then a 50 ns cap on the step, with only the measured nodes saved. CPU fell from 3 min 41 s to 1 min 32 s on the schematic, with the count (15005) and the width (750.149 us) unchanged. The deck keeps this.
   - Looser tolerance (reltol 1e-3) and trapezoidal integration, on 100 us of the extracted core. The time points went from 60,848 to 59,934 and 60,444, with no gain.
   - The counter bits left unbridged, and 2 ns clock edges. Neither gained time, and the slower edge moved the width by 49 ns, a whole count.
 
-  The cause is the bench clock. Each period has four breakpoints, and ngspice restarts its step after each, so a period takes about 30 time points whatever the tolerances. The extracted core has 138 devices (80 array fingers), which cost 0.23 ms of model evaluation a Newton iteration. Under a minute would need a clock without analog edges, which the benches' rule of real edges through a source impedance excludes, so the miss stays listed in signoff/pending.
+  The cause was the bench clock. An analog pulse source has four breakpoints a period, and ngspice restarts its step after each, so a period took about 30 time points over 17,000 periods. The clock now reaches only the logic's model as an XSPICE d_osc source (see the next note), the count reaches the bench only once valid is set, and ``make typ`` no longer waits for the routed logic. It takes 27.6 s on a fresh clone (27.9 s of CPU), with the count unchanged at 16899.
+- **Time reversal in the co-simulation.** With the clock from d_osc, the sensor runs printed "XSPICE time is behind vtime" and the Icarus shim's "time reversal" error at the logic's output edges (at the stop, where valid rises and EN falls, and where busy falls; at release in an earlier copy). d_cosim advances Icarus only on steps that ngspice has accepted, but when Icarus changes an output more than the model's 1 ns delay before the end of that step, d_cosim cuts the step back to just after the output. If ngspice then rejects the shorter retry, the next step ends before Icarus's time, which cannot go back. Each attempt below ran the sensor deck on the extracted core at tt, 90 C with a copy of the wrapper, and counted the errors. Times are wall times of one-thread runs with up to five others beside them.
+
+  - ``trtol`` of 1 and of 20: the same 9 errors and the same width, because the truncation error did not set these steps.
+  - A 10 ns and a 2 ns step cap: 4 and 2 errors, at 17 and 41 s against 11 s.
+  - 1 ns edges on the output bridges: 4 errors. Stopping the run on valid alone: 5 errors.
+  - ``maxord=1``: no error, but 24,743 rejected time points and 115 s.
+  - A breakpoint 0.5 ns after every rising clock edge, from a repeating PWL source: no error at tt, ss and ff at 90 C and at tt, 27 C, but 77,606 time points and 182 s at tt, 27 C.
+  - The same breakpoints from a second d_osc source through a dac_bridge, gated off while SENSE discharges with EN high and CMP low, when no output of the logic can change: no error at any of those four runs, 20,460 time points at tt, 27 C. The deck keeps this.
+
+  A larger step cap was tried with the gated marks. At 200 ns the tt, 27 C count less width moved 0.12 count from the analog clock's run, and at 500 ns 0.33 count, so the cap stays at 50 ns. With it the sensor rows read 1.168 counts at tt, 27 C (analog clock 1.120), and 1.347, 1.298 and 1.614 at ss, tt and ff at 90 C (1.303, 1.256 and 1.602), each with the same count. A run that overflows the counter gets no marks at its last edge, so it may still print the error, and such a run fails its flags row anyway.

@@ -2,7 +2,7 @@
 
 hoist-therm is a leakage-timing temperature sensor, hard IP in SKY130 for an image-sensor chip. It sits beside the pixel array and reads die temperature for dark-current correction, from 0 to 90 C on a 1.62 to 1.98 V supply shared with column logic.
 
-A pfet switch precharges the SENSE node to the 1.0 V bench reference VREF. An array of nfet_01v8_lvt devices held at VGS = 0 then discharges it by subthreshold leakage. A PMOS-input comparator flags the moment SENSE falls below MID, the mid-tap of a res_high_po divider across the same VREF, so the interval is a ratio and does not depend on VDD. A 20-bit counter times the interval with the 20 MHz clock. Temperature is read from ln(count) against 1/T, with a two-point trim at 25 and 85 C.
+A pfet switch precharges the SENSE node to the 1.0 V bench reference VREF. An array of nfet_01v8_lvt devices held at VGS = 0 then discharges it by subthreshold leakage. A PMOS-input comparator flags the moment SENSE falls below MID, the mid-tap of a res_high_po divider across the same VREF, so the interval is a ratio and does not depend on VDD. A 20-bit counter times the interval with the 20 MHz clock. Temperature is read from ln(count) against 1/T, with a two-point trim at 25 and 85 C, or a one-point trim through an intercept that every part shares.
 
 ```
         VREF (1.0 V, 1 kOhm source)                 VDD 1.62..1.98 V
@@ -26,29 +26,33 @@ make typ
 make check
 ```
 
-`make typ` builds the leaf netlists, the logic, the drawn core and the routed logic, then runs the whole sensor on transistors, co-simulated with its logic, at 27 C and the typical corner, and prints the pulse width and the count. `make check` is the whole test: the unit tests of the measurement code and the model, the logic's two benches (which print their failed checks and unknown outputs) and every block bench at typical.
+`make typ` builds the leaf netlists, the logic's co-simulation model and the drawn core, then runs the whole sensor on transistors, co-simulated with its logic, at 27 C and the typical corner, and prints the pulse width and the count. It takes under 30 s on a fresh clone. `make check` is the whole test: the unit tests of the measurement code and the model, the logic's two benches (which print their failed checks and unknown outputs) and every block bench at typical.
 
 Other targets:
 
 - `make layout` draws the core from `layout/hoist_core.tcl`, checks the light shield's geometry, runs sign-off's DRC, LVS and extraction on the core, and prints its area and the wiring capacitance of SENSE and MID.
 - `make sweep TEMPS=0:90:10 NETLIST=schematic` (or `extracted`) records pulse width, count, trimmed reading and error against temperature at tt, ss and ff into `doc/sweep_NETLIST.txt`.
-- `make trim T1=25 T2=85` runs the model bench at tt, ss and ff, each at its own supply and temperature without mismatch, and prints the residual error after a two-point trim at 1 C steps from 0 to 90 C into `doc/trim_model.txt`.
+- `make trim T1=25 T2=85` runs the model bench at tt, ss and ff, each at its own supply and temperature without mismatch, and prints the residual error after a two-point trim at 1 C steps from 0 to 90 C into `doc/trim_model.txt`. It also writes each corner's intercept and gain and their mean intercept A* into `model/intercept.txt`, which the one-point rows read.
+- `make trim T1=25` (no T2) prints the residual error after a one-point trim at T1 through A*, at 1 C steps and each corner, into `doc/trim_one_point.txt`.
+- `make crossings` runs the trim deck on the extracted core at eight conditions off the limits' corners (resistors and capacitors against the transistor corner, supply against temperature, and the kit's sf and fs corners) and records the two-point and one-point errors in `doc/crossings_one_point.txt`. No row reads them.
 - `make flow` takes the logic through the stock OpenROAD flow (`flow/run.sh`) at its slow and fast corners with a 5% derate, and runs the kit's KLayout deck on the routed GDS. `make build` includes it, because the flow and power benches read its results.
 - `make logic` runs the logic's self-checking testbench and the reset test in Icarus and prints failures and unknown_outputs.
-- `make plots` draws the datasheet's plots from the recorded tables and the core's GDS (it needs matplotlib).
+- `make plots` draws the datasheet's plots from the recorded tables and the core's GDS into `doc/plots/` (it needs matplotlib). CI draws them into `build/plots` with `PLOT_DIR=build/plots`, so that a broken generator fails.
 - `make blocks CORNER=ss` runs every block bench at a corner's supply and temperature, and `VDD`, `TEMP`, `RES` and `CAP` move it off them (doc/corners.rst).
 
-The project needs these tools: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and the KLayout binary, GNU make, Python 3 with pytest and the klayout module, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/hoist_therm.toml` (the whole sensor) and `signoff run signoff/hoist_core.toml` (the drawn core) are the sign-off, and only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. CI (`.ci/run`) builds from source, runs `make check`, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
+The project needs these tools: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Magic, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and the KLayout binary, GNU make, Python 3 with pytest, matplotlib and the klayout module, and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/hoist_therm.toml` (the whole sensor) and `signoff run signoff/hoist_core.toml` (the drawn core) are the sign-off, and only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. CI (`.ci/run`) builds from source, runs `make check`, draws the plots, runs `signoff run` on every configuration in `signoff/` and prints the pending list.
 
 ## Results
 
-Every row of `signoff/hoist_therm.toml` simulates the drawn core as Magic extracts it (`build/extracted/hoist_core.spice`, with wiring capacitance), with the kit's buffers and bias sink around it. The extracted column comes from `signoff run signoff/hoist_therm.toml`. The schematic column comes from `signoff sim signoff/hoist_therm.toml BENCH --schematic` on the xschem leaf cells joined by `design/hoist_core.spice`, which carries no wire loads. Sign-off's own table calls both columns "on the schematic", but its run folders hold the extracted core for the first. Mismatch rows use 8 fixed-seed samples at each corner.
+Every row of `signoff/hoist_therm.toml` simulates the drawn core as Magic extracts it (`build/extracted/hoist_core.spice`, with wiring capacitance), with the kit's buffers and bias sink around it. The extracted column comes from `signoff run signoff/hoist_therm.toml`. The schematic column comes from `signoff sim signoff/hoist_therm.toml BENCH --schematic` on the xschem leaf cells joined by `design/hoist_core.spice`, which carries no wire loads. Sign-off's own table calls both columns "on the schematic", but its run folders hold the extracted core for the first, so the source named here stands in (the row source-labels in `signoff/pending`). Mismatch rows use 8 fixed-seed samples at each corner. The figures of the extracted column come from the CI run of commit 9736269; the schematic column is from earlier runs on the same leaf cells (the count rows with the earlier analog clock), and "not run" marks rows added since.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
-| Count less pulse width, 27 C, tt | -1 to 3 counts | 2.03 | 1.12 | tt |
-| Count less pulse width, 90 C | -1 to 3 counts | 1.82 | 1.60 | ff, 90 C |
+| Count less pulse width, 27 C, tt | -1 to 3 counts | 2.03 | 1.17 | tt |
+| Count less pulse width, 90 C | -1 to 3 counts | 1.82 | 1.61 | ff, 90 C |
 | Error after two-point trim | 2.0 C (stretch 1.0 C) | 0.097 C | 0.132 C | ss, sample 5 |
+| Error after one-point trim at 25 C, read at 0, 55 and 90 C (project row) | 2.0 C (stretch 1.0 C) | not run | 0.195 C | ss, sample 5 |
+| Error after one-point trim at 55 C, read at 0, 25 and 90 C (project row) | 2.0 C (stretch 1.0 C) | not run | 0.352 C | ss, sample 5 |
 | Untrimmed spread, mismatch sigma | reported | 0.24 C | 0.25 C | tt |
 | Resolution at 90 C | 0.5 C/count | 0.085 | 0.076 | ff, 90 C |
 | Supply shift, 1.62 to 1.98 V | 1.0 C (stretch 0.5 C) | 0.0044 C | 0.0035 C | tt, 90 C |
@@ -59,12 +63,23 @@ Every row of `signoff/hoist_therm.toml` simulates the drawn core as Magic extrac
 | MID against VREF/2 (project row) | 0.2% | 0.018% | 0.021% | ss, 90 C |
 | Flags after a conversion (project rows) | 0 | 0 | 0 | tt and 90 C |
 
-The model rows compare the Python model with the transistors of the extracted core. The model bench takes every parameter on the extracted core at the row's corner, temperature and mismatch sample, and runs one transistor transient of the same sample beside it.
+The model rows compare the Python model with the transistors of the extracted core, and read the trims on it. The model bench takes every parameter on the extracted core at the row's corner, temperature and mismatch sample, and runs one transistor transient of the same sample beside it.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | Model against transistors, pulse width | 3% | 0.21% | ff, 90 C |
-| Error after trim on the model, 1 C steps | 2.0 C (stretch 1.0 C) | 0.138 C | ss, sample 3 |
+| Error after two-point trim on the model, 1 C steps | 2.0 C (stretch 1.0 C) | 0.138 C | ss, sample 3 |
+| Error after one-point trim at 25 C on the model, 1 C steps (project row) | 2.0 C (stretch 1.0 C) | 0.154 C | ss, sample 5 |
+| Corner's own intercept against A* = -26.1231 (project row) | 0.03 | 0.0062 | tt, 27 C |
+
+Accuracy by trim, from the trim bench of the same CI run (extracted core, transients at 0, 25, 55, 85 and 90 C, 8 samples at each of tt, ss and ff). A one-point trim stores B = (T1 + 273.15) (ln t1 - A*) with the common intercept A* = -26.1231 of `model/intercept.txt`, and doc/datasheet.rst gives the procedure.
+
+| Trim | Worst error | Read at | Row |
+|---|---|---|---|
+| Two-point, 25 and 85 C | 0.132 C (ss, sample 5) | 0, 25, 55, 90 C | trim_error |
+| One-point, 25 C | 0.195 C (ss, sample 5) | 0, 55, 90 C | one_point_error_25 |
+| One-point, 55 C | 0.352 C (ss, sample 5) | 0, 25, 90 C | one_point_error_55 |
+| None | 0.25 C mismatch sigma (tt) | 55 C through the typical corner's nominal line | untrimmed_sigma |
 
 The logic rows come from Icarus and the OpenROAD flow.
 
@@ -79,6 +94,10 @@ The logic rows come from Icarus and the OpenROAD flow.
 Logic power is OpenSTA's report_power on the routed netlist with its extracted parasitics. Its activity comes from an Icarus run of the routed netlist through one conversion of the power bench's own count and a 100 us idle window, composed into a 50 ms frame. It is 58.0 uW over the 0.85 ms conversion and 1.21 uW in idle.
 
 `signoff run signoff/hoist_core.toml` passes: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, resolution 0.076 C/count at ff, 90 C, conversion time 13.06 ms at ss, 0 C and MID within 0.021% of VREF/2, with both of its planted faults caught.
+
+## Whole-sensor co-simulation
+
+The sensor bench runs the logic's RTL in Icarus through d_cosim beside the extracted core. The 20 MHz clock is an XSPICE d_osc source that reaches only the logic's model, so no analog node sees it. PRE_N and EN leave the logic through bridges into kit buffers, CMP enters it from a kit cell's output, and reset, request, VREF and the supply arrive through resistors. The count reaches the bench once valid is set. A second d_osc source 0.5 ns behind the clock sets a breakpoint after each rising edge while the logic's outputs can change, and is held off while SENSE discharges, because d_cosim cannot step back in time (doc/failures.rst). Against the earlier analog clock the sensor rows moved by at most 0.048 count, with the same counts.
 
 ## Planted faults
 
@@ -136,22 +155,22 @@ The plot is made by `$PYTHON_EXE layout/plot_layout.py build/layout/hoist_core.g
 
 ## Bench CPU time
 
-One ngspice thread a run, on the extracted core, read from the run folders of `signoff run signoff/hoist_therm.toml` on this machine (wall time of each run, with other runs beside it on 8 cores).
+One ngspice thread a run, on the extracted core, read from the run folders of `signoff run signoff/hoist_therm.toml` in the CI run of commit 9736269 (wall time of each run, with other runs beside it on 8 cores).
 
 | Bench | Run | Time |
 |---|---|---|
-| sensor | tt at 27 C (0.85 ms of co-simulation) | 383 s |
-| sensor | ss, tt and ff at 90 C | 13 to 36 s |
-| trim | one sample, five transients | 8 to 20 s |
-| ripple | ss at 55 C | 164 s |
-| supply, resolution, conversion, power | one corner | 3 to 10 s |
-| model | one run, one corner (`signoff sim ... model --samples 0`) | 13 to 23 s of CPU |
-| model | ss with 8 samples | 48 s wall, 248 s of CPU |
-| logic | both RTL benches in Icarus, no corner | 16 s |
-| flow | `make flow`, two threads | 94 to 108 s wall, 122 to 140 s of CPU |
-| flow, logic power | report and gate-level power | 2 s each |
-| block benches | `make blocks` at one corner, comparator_offset with 20 mismatch samples included | about 150 s |
+| sensor | tt at 27 C (0.85 ms of co-simulation) | 50 s |
+| sensor | ss, tt and ff at 90 C | 13 to 19 s |
+| trim | one sample, five transients | 24 to 52 s |
+| model | one run, one corner | 21 to 68 s |
+| ripple | one corner and temperature | 28 to 271 s |
+| supply | one corner and temperature | 9 to 26 s |
+| resolution, conversion, power | one corner | 5 to 19 s |
+| logic | both RTL benches in Icarus, no corner | 31 s |
+| flow | report of the routed logic | 3 s |
 
-In the CI run of commit 4ed02c3 on a clean clone (1277 s of wall time on 8 cores, building the routed logic included), `signoff run signoff/hoist_therm.toml` took 472 s for its rows and 451 s for its four planted faults, and `signoff run signoff/hoist_core.toml` 125 s.
+`make flow` and `make blocks` were not timed in this run. Earlier they took 94 to 108 s (two threads) and about 150 s.
 
-`make typ` took 6 min 18 s on the extracted core (6 min 7 s of CPU), against the target of one minute, which it misses. The sensor deck now caps the step at 50 ns and saves only the measured nodes, which took the schematic run from 3 min 41 s to 1 min 32 s of CPU with the count (15005) and the width (750.149 us) unchanged. What is left is about 30 time points a clock period from the four breakpoints of the bench clock's edges, over 17,000 periods, each on 138 extracted devices. doc/failures.rst keeps the attempts.
+`make typ` takes 27.6 s on a fresh clone (26.5 s user and 1.4 s system CPU), of which the sensor run is about 25 s. It takes 20,460 time points, about 1.2 a clock period, where the earlier analog clock's four breakpoints a period cost about 30 and held `make typ` at 6 min 18 s.
+
+The CI run of commit 9736269 on a clean clone took 1663 s of wall time on 8 cores, against 1277 s for commit 4ed02c3. `signoff run signoff/hoist_therm.toml` took 528 s for its rows (472 s before, with seven rows fewer) and 568 s for its four planted faults (451 s), and `signoff run signoff/hoist_core.toml` 184 s (125 s). The tt, 27 C sensor run fell from 383 to 50 s, and the longest run is now the ripple bench at ss, 55 C (271 s). The other benches ran unchanged and still took longer than in the earlier run, which we did not look into further.
