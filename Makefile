@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(patsubst design/%.sch,build/xschem/%.spice,$(wildcard design/*.sch))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all build netlist rtl layout blocks typ nominal sweep crossings logic flow trim plots check clean
+.PHONY: all build netlist rtl layout blocks typ nominal sweep crossings interface skew logic flow trim plots check clean
 
 all: build
 
@@ -97,7 +97,8 @@ TEMPS ?= 0:90:10
 NETLIST ?= schematic
 
 sweep: build $(if $(filter extracted,$(NETLIST)),build/extracted/hoist_core.spice)
-	python3 benches/sweep.py --temps $(TEMPS) --netlist $(NETLIST) --out doc/sweep_$(NETLIST).txt
+	python3 benches/sweep.py --temps $(TEMPS) --netlist $(NETLIST) --out doc/sweep_$(NETLIST).txt \
+	  --one-point-out doc/sweep_$(NETLIST)_one_point.txt
 
 # CROSSINGS
 # Trim errors of the extracted core at conditions off the limits' corners,
@@ -105,21 +106,47 @@ sweep: build $(if $(filter extracted,$(NETLIST)),build/extracted/hoist_core.spic
 crossings: netlist build/extracted/hoist_core.spice
 	python3 benches/crossings.py --out doc/crossings_one_point.txt
 
-# TRIM ON THE MODEL
-# One model run at each corner's own supply and temperature, without mismatch.
-# signoff sim empties its run folder, so each corner's parameters are copied out.
-# With T2 the two-point table also writes the common intercept, and without T2
-# the one-point table reads it back. The model bench writes its parameters before
-# its figures, and its one-point figures need model/intercept.txt, so a failed
-# bench is printed but only stops the table when it wrote no parameters.
+# INTERFACE
+# Reading shift with VREF and IBIAS moved after each sample's own trim, at tt
+# and ss with two samples, recorded under doc/ and judged by no row.
+interface: netlist build/extracted/hoist_core.spice
+	python3 benches/interface.py --out doc/interface.txt
+
+# SKEWED CORNER
+# The typical corner with one group of the fs corner's device parameters at a
+# time, for the parameter that moves fs's intercept. Recorded under doc/.
+skew: netlist build/extracted/hoist_core.spice
+	python3 benches/skew.py --out doc/skew_fs.txt
+
+# TRIM
+# A* is defined by the trim at 25 and 85 C: make trim T1=25 T2=85 runs the
+# trim bench on the extracted core at tt, ss and ff without mismatch and writes
+# each corner's line and their mean intercept into model/intercept.txt. Every
+# trim then runs the model bench at each corner's own supply and temperature,
+# without mismatch, for the model's tables at 1 C steps, which read through
+# that A*. Only the trims at 25 and 85 C, and at 25 C alone, write the
+# committed tables, and other trim points print theirs.
+# signoff sim empties its run folder, so each corner's log and parameters are
+# copied out. A bench whose post step fails on a stale intercept file is
+# printed, and only stops the recipe when it left no log.
 T1 ?= 25
 T2 ?=
 TRIM_CORNERS := tt:27 ss:0 ff:90
+TRIM_RUNS := build/signoff/hoist_therm.sim.trim/spec/trim
 MODEL_RUNS := build/signoff/hoist_therm.sim.model/spec/model
-TRIM_TABLE := $(if $(T2),doc/trim_model.txt,doc/trim_one_point.txt)
+TRIM_TABLE := $(if $(filter 25:85,$(T1):$(T2)),doc/trim_model.txt,$(if $(filter 25:,$(T1):$(T2)),doc/trim_one_point.txt))
 
 trim: build
 	@mkdir -p build/trim
+ifeq ($(T1):$(T2),25:85)
+	@for entry in $(TRIM_CORNERS); do corner=$${entry%%:*}; \
+	  rm -f build/trim/trim_$$corner.log; \
+	  signoff sim signoff/hoist_therm.toml trim --corner $$corner --samples 0 \
+	    >build/trim/trim_$$corner.out 2>&1 || cat build/trim/trim_$$corner.out; \
+	  cp $(TRIM_RUNS)/$$corner/trim_run.log build/trim/trim_$$corner.log || exit 1; done
+	python3 benches/intercept.py --out model/intercept.txt \
+	  tt=build/trim/trim_tt.log ss=build/trim/trim_ss.log ff=build/trim/trim_ff.log
+endif
 	@for entry in $(TRIM_CORNERS); do corner=$${entry%%:*}; temp=$${entry##*:}; \
 	  rm -f build/trim/$$corner.json; \
 	  signoff sim signoff/hoist_therm.toml model --corner $$corner --at temp=$$temp --samples 0 \
@@ -127,7 +154,7 @@ trim: build
 	  cp $(MODEL_RUNS)/$${corner}_temp_$$temp*/parameters.json build/trim/$$corner.json || exit 1; done
 	python3 model/trim_table.py --t1 $(T1) $(if $(T2),--t2 $(T2)) --intercept model/intercept.txt \
 	  build/trim/tt.json build/trim/ss.json build/trim/ff.json >build/trim/table.txt
-	cp build/trim/table.txt $(TRIM_TABLE) && cat $(TRIM_TABLE)
+	$(if $(TRIM_TABLE),cp build/trim/table.txt $(TRIM_TABLE) && )cat build/trim/table.txt
 
 # DATASHEET PLOTS
 # Drawn from the recorded sweep and trim tables and the core's GDS; needs matplotlib.

@@ -141,8 +141,15 @@ def one_point_error(widths, t1_c, intercept, read_at):
     return max(abs(read_temperature(trim, widths[temp]) - temp) for temp in read_at)
 
 
-def read_intercept(path):
-    """The common intercept from its file, in which every line but comments must read 'name = number'."""
+# A* is defined by the two-point trim at these temperatures.
+TRIM_POINTS = (25, 85)
+
+
+def read_intercepts(path):
+    """Every figure of the intercept file, in which every line but comments must read 'name = number'.
+
+    A file whose trim points are not those of TRIM_POINTS is refused.
+    """
     try:
         text = Path(path).read_text()
     except OSError as failure:
@@ -150,7 +157,55 @@ def read_intercept(path):
     for line in text.splitlines():
         if line.strip() and not line.startswith("#") and not FIGURE_LINE.match(line):
             raise MeasureError(f"{Path(path).name}: unexpected line '{line}'")
-    return figure(read_figures(text), "common_intercept")
+    figures = read_figures(text)
+    values = {name: figure(figures, name) for name in figures}
+    points = (figure(figures, "trim_t1"), figure(figures, "trim_t2"))
+    if points != TRIM_POINTS:
+        raise MeasureError(f"{Path(path).name} holds a trim at {points[0]:g} and {points[1]:g} C,"
+                           f" not at {TRIM_POINTS[0]} and {TRIM_POINTS[1]} C")
+    figure(figures, "common_intercept")
+    return values
+
+
+def read_intercept(path):
+    """The common intercept A* from its file."""
+    return read_intercepts(path)["common_intercept"]
+
+
+# INTERCEPT ON COUNTS
+# The logic counts floor(width f) + SYNC_COUNTS, whose mean over the clock's
+# phase is width f + SYNC_COUNTS - 1/2. Intercepts are fitted on that mean,
+# because one count at ff, 85 C moves an intercept by 0.015.
+MEAN_COUNT_OFFSET = SYNC_COUNTS - 0.5
+
+
+def mean_count(width, fclk):
+    """The logic's count for a pulse of width seconds, averaged over the clock's phase."""
+    if width <= 0 or fclk <= 0:
+        raise MeasureError("mean count needs a positive width and clock")
+    return width * fclk + MEAN_COUNT_OFFSET
+
+
+def counted_width(width, fclk):
+    """The width N / f that the tester reads from the logic's count N."""
+    if width <= 0 or fclk <= 0:
+        raise MeasureError("count needs a positive width and clock")
+    return count_of(width, fclk) / fclk
+
+
+def count_line(widths, fclk, t1_c, t2_c):
+    """Intercept and gain of ln(N / f) = A + B / T through the mean counts at t1_c and t2_c."""
+    for temp in (t1_c, t2_c):
+        if temp not in widths:
+            raise MeasureError(f"no width at {temp} C")
+    return fit_trim(t1_c, mean_count(widths[t1_c], fclk) / fclk, t2_c, mean_count(widths[t2_c], fclk) / fclk)
+
+
+def intercept_shift(widths, fclk, committed):
+    """A corner's own intercept on mean counts, trimmed at TRIM_POINTS, against its committed one."""
+    if not math.isfinite(committed):
+        raise MeasureError(f"committed intercept is {committed}")
+    return abs(count_line(widths, fclk, *TRIM_POINTS)[0] - committed)
 
 
 def slope_per_c(width_low, width_high, step_c):

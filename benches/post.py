@@ -10,19 +10,24 @@ from measure import (
     count_error,
     count_of,
     count_from_levels,
+    count_line,
+    counted_width,
     figure,
+    intercept_shift,
     one_point_error,
     pulse_width,
     read_figures,
-    read_intercept,
+    read_intercepts,
     read_temperature,
     slope_per_c,
     spread_c,
     trim_error,
     worst_shift_c,
+    TRIM_POINTS,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
+INTERCEPT = ROOT / "model" / "intercept.txt"
 COUNT_BITS = 20
 TRIM_READ_AT = (0, 25, 55, 90)
 TRIM_TEMPS = (0, 25, 55, 85, 90)
@@ -48,8 +53,8 @@ def width(figures, label):
     return pulse_width(figure(figures, f"release_{label}"), figure(figures, f"cmp_{label}"))
 
 
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
+def emit(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
 
 
 # BENCHES
@@ -93,10 +98,20 @@ def trim(figures):
     # corner without mismatch, whose spread over samples is the figure of interest.
     emit("untrimmed_c", read_temperature(nominal_map(), widths[55]) - 55)
 
-    # One-point trim through the common intercept that make trim writes
-    intercept = read_intercept(ROOT / "model" / "intercept.txt")
+    # One-point trim through the common intercept, read on counts as the tester reads them
+    fclk = figure(figures, "fclk")
+    committed = read_intercepts(INTERCEPT)
+    counted = {temp: counted_width(pulse, fclk) for temp, pulse in widths.items()}
     for point, read_at in ONE_POINT_READ_AT.items():
-        emit(f"one_point_error_{point}_c", one_point_error(widths, point, intercept, read_at))
+        emit(f"one_point_error_{point}_c", one_point_error(counted, point, committed["common_intercept"], read_at))
+
+    # Own intercept against the one committed for this corner
+    intercept, gain = count_line(widths, fclk, *TRIM_POINTS)
+    emit("intercept", intercept, digits=9)
+    emit("gain", gain)
+    name = f"intercept_{os.environ.get('SIGNOFF_CORNER', '')}"
+    if name in committed:
+        emit("intercept_shift", intercept_shift(widths, fclk, committed[name]))
 
 
 def nominal_map():
@@ -196,13 +211,41 @@ BENCHES = {
 }
 
 
+# CO-SIMULATION MESSAGES
+# d_cosim and the Icarus shim report a late or lost logic event only in the
+# log, and the run still ends with figures.
+COSIM_ERRORS = (
+    "XSPICE time is behind vtime",
+    "time reversal",
+    "Icarus shim failed",
+    "d_cosim failed",
+    "Error unloading co-simulation",
+    "requested output in the past",
+    "simulated event is in the past",
+    "output scheduled with impossible delay",
+    "mismatched XSPICE/co-simulator",
+    "no entry function",
+    "Event queue overflow",
+    "Cannot open shared library",
+)
+
+
+def cosim_check(text):
+    for line in text.splitlines():
+        if any(message in line for message in COSIM_ERRORS):
+            raise MeasureError(f"co-simulation error in the log: '{line.strip()}'")
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:
-        BENCHES[argv[1]](read_figures(log.read_text()))
+        text = log.read_text()
+        if argv[1] == "sensor":
+            cosim_check(text)
+        BENCHES[argv[1]](read_figures(text))
     except (OSError, MeasureError) as failure:
         print(f"post.py {argv[1]}: {failure}", file=sys.stderr)
         return 1

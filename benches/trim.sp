@@ -4,6 +4,7 @@ hoist-therm trim: analog pulse widths at five temperatures for a two-point trim
 .include $ROOT/design/hoist_core.spice
 .csparam trim_t1={trim_t1}
 .csparam trim_t2={trim_t2}
+.csparam fclk={fclk}
 
 .control
 set num_threads=1
@@ -11,6 +12,7 @@ let half = supply / 2
 let stop_level = supply * 0.9
 echo "trim_t1 = $&trim_t1"
 echo "trim_t2 = $&trim_t2"
+echo "fclk = $&fclk"
 
 foreach celsius 0 25 55 85 90
   reset

@@ -70,8 +70,8 @@ def pulse_width(transistors, model, png):
     plt.close(figure)
 
 
-def trim_error(transistors, model, one_point, png):
-    figure, axes = plt.subplots(figsize=(6, 5), dpi=100)
+def trim_error(transistors, transistors_one_point, model, one_point, png):
+    figure, axes = plt.subplots(figsize=(6, 5.4), dpi=100)
     for corner in CORNERS:
         temps, _, errors = zip(*model[corner])
         axes.plot(temps, errors, color=COLOURS[corner], label=f"{corner} model, two-point")
@@ -79,12 +79,15 @@ def trim_error(transistors, model, one_point, png):
         axes.plot(temps, errors, "--", color=COLOURS[corner], label=f"{corner} model, one-point")
         temps, _, errors = zip(*transistors[corner])
         axes.plot(temps, errors, "o", color=COLOURS[corner], label=f"{corner} transistors, two-point")
+        temps, _, errors = zip(*transistors_one_point[corner])
+        axes.plot(temps, errors, "s", markerfacecolor="none", color=COLOURS[corner],
+                  label=f"{corner} transistors, one-point")
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Error after trim (C)")
-    axes.set_title("Two-point trim at 25 and 85 C, one-point at 25 C, model in 1 C steps", fontsize=9)
+    axes.set_title("Two-point trim at 25 and 85 C, one-point at 25 C through A*, model in 1 C steps", fontsize=9)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.14))
+    axes.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.13))
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
@@ -93,6 +96,7 @@ def trim_error(transistors, model, one_point, png):
 def main(argv):
     parser = argparse.ArgumentParser(description="Datasheet plots from the recorded runs.")
     parser.add_argument("--sweep", default=str(ROOT / "doc" / "sweep_extracted.txt"))
+    parser.add_argument("--sweep-one-point", default=str(ROOT / "doc" / "sweep_extracted_one_point.txt"))
     parser.add_argument("--trim", default=str(ROOT / "doc" / "trim_model.txt"))
     parser.add_argument("--one-point", default=str(ROOT / "doc" / "trim_one_point.txt"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "hoist_core.gds"))
@@ -102,13 +106,14 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     try:
         transistors = read_table(args.sweep)
+        transistors_one_point = read_table(args.sweep_one_point)
         model = read_table(args.trim)
         one_point = read_table(args.one_point)
     except PlotError as failure:
         print(f"plots.py: {failure}", file=sys.stderr)
         return 1
     pulse_width(transistors, model, out / "pulse_width.png")
-    trim_error(transistors, model, one_point, out / "trim_error.png")
+    trim_error(transistors, transistors_one_point, model, one_point, out / "trim_error.png")
     return plot_layout.main([args.gds, str(out / "hoist_core_layout.png")])
 
 

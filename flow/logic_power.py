@@ -132,15 +132,21 @@ def main(argv=None):
                         help="clock periods from release to the comparator edge")
     parser.add_argument("--rate-hz", type=float, default=20.0)
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--liberty", type=Path, default=TYPICAL_LIB,
+                        help="cell library that report_power reads")
+    parser.add_argument("--work", type=Path, default=WORK / "power",
+                        help="folder for the simulations and power logs")
     args = parser.parse_args(argv)
     if args.cycles < 4 or args.rate_hz <= 0:
         raise FlowError(f"{args.cycles} cycles at {args.rate_hz} Hz is no conversion")
+    if not args.liberty.is_file():
+        raise FlowError(f"{args.liberty} is missing")
 
     netlist = fresh(RESULTS / "6_final.v")
     odb = fresh(RESULTS / "6_final.odb")
     spef = fresh(RESULTS / "6_final.spef")
 
-    folder = WORK / "power"
+    folder = args.work.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     compile_command = [
         "iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
@@ -160,7 +166,7 @@ def main(argv=None):
         if abs(span_s[window] - found["window_ns"] * 1e-9) > PERIOD_S:
             raise FlowError(f"{vcd.name} spans {span_s[window]:g} s, not the simulated window")
         env = {
-            "HOIST_LIB": str(TYPICAL_LIB),
+            "HOIST_LIB": str(args.liberty),
             "HOIST_ODB": str(odb),
             "HOIST_SPEF": str(spef),
             "HOIST_SDC": str(SDC),

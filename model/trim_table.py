@@ -68,30 +68,11 @@ def body(results):
     return lines
 
 
-def intercept_file(trims, t1, t2):
-    """The common intercept, the mean of the corners' own, with each corner's line beside it."""
-    if not trims:
-        raise ModelError("no corner to take an intercept from")
-    lines = [
-        generated(t1, t2),
-        f"# Model without mismatch, two-point trim on the counts at {t1:g} and {t2:g} C at each corner's own",
-        "# supply and temperature: ln(width / 1 s) = intercept + gain / T.",
-        "# common_intercept is the mean of the corners' intercepts, for the one-point trim.",
-    ]
-    for name, (intercept, gain) in trims.items():
-        lines.append(f"intercept_{name} = {intercept:.9g}")
-        lines.append(f"gain_{name} = {gain:.9g}")
-    common = sum(intercept for intercept, _ in trims.values()) / len(trims)
-    lines.append(f"common_intercept = {common:.9g}")
-    return "\n".join(lines) + "\n"
-
-
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--t1", type=float, required=True)
     parser.add_argument("--t2", type=float, help="second trim point; without it, a one-point trim")
-    parser.add_argument("--intercept", required=True,
-                        help="intercept file, written with --t2 and read without it")
+    parser.add_argument("--intercept", required=True, help="intercept file, read for the one-point trim")
     parser.add_argument("parameters", nargs="+", help="parameters.json of each corner's model run")
     args = parser.parse_args(argv)
     models = {}
@@ -110,7 +91,6 @@ def main(argv):
             trims = {name: count_trim(model, args.t1, args.t2) for name, model in models.items()}
             results = {name: corner_rows(model, args.t1, args.t2) for name, model in models.items()}
             text = table(results, args.t1, args.t2, trims)
-            Path(args.intercept).write_text(intercept_file(trims, args.t1, args.t2))
     except (ModelError, MeasureError, OSError) as failure:
         print(f"trim_table.py: {failure}", file=sys.stderr)
         return 1

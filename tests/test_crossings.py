@@ -17,8 +17,11 @@ def law(temp_c):
     return math.exp(INTERCEPT + 5700 / (temp_c + KELVIN))
 
 
+FCLK = 2e7
+
+
 def trim_log(widths, release=3.3e-6):
-    lines = ["trim_t1 = 25", "trim_t2 = 85"]
+    lines = ["trim_t1 = 25", "trim_t2 = 85", f"fclk = {FCLK:g}"]
     for temp, width in widths.items():
         lines += [f"release_t{temp} = {release}", f"cmp_t{temp} = {release + width}"]
     return "\n".join(lines) + "\n"
@@ -31,14 +34,28 @@ def test_figures_of_a_known_log():
     parsed, errors = crossings.trim_figures(trim_log(widths), INTERCEPT)
     assert parsed[90] == pytest.approx(law(90), rel=1e-9)
     assert errors["two_point_c"] == pytest.approx(0.4, abs=1e-6)
-    assert errors["one_point_25_c"] == pytest.approx(0.4, abs=1e-6)
-    assert errors["one_point_55_c"] == pytest.approx(0.4 * (90 + KELVIN) / (55.4 + KELVIN), abs=1e-6)
+    # The one-point errors read counts, whose offset moves them by under 0.08 C here.
+    assert errors["one_point_25_c"] == pytest.approx(0.4, abs=0.08)
+    assert errors["one_point_55_c"] == pytest.approx(0.4 * (90 + KELVIN) / (55.4 + KELVIN), abs=0.08)
+
+
+def test_one_point_errors_read_counts():
+    # Widths whose count is the law's width in periods to the nearest count,
+    # which is worth at most 0.03 C at 90 C.
+    def counted(temp_c):
+        return (round(law(temp_c) * FCLK) - 1.5) / FCLK
+    widths = {temp: counted(temp) for temp in (0, 25, 55, 85, 90)}
+    widths[55] = counted(55.4)
+    _, errors = crossings.trim_figures(trim_log(widths), INTERCEPT)
+    assert errors["one_point_25_c"] == pytest.approx(0.4, abs=0.03)
+    assert errors["one_point_55_c"] == pytest.approx(0.4 * (90 + KELVIN) / (55.4 + KELVIN), abs=0.03)
 
 
 @pytest.mark.parametrize("old, new", [
     ("cmp_t85 = ", "cmp_t86 = "),
     ("release_t25 = 3.3e-06", "release_t25 = 3.3e-O6"),
     ("trim_t2 = 85", ""),
+    ("fclk = 2e+07", ""),
     ("cmp_t90 = ", "cmp_t90 = nan\ncmp_t90 = "),
 ])
 def test_garbled_log_fails(old, new):

@@ -27,6 +27,12 @@ from trim_table import corner_rows, one_point_rows, one_point_table, table  # no
 CASES = ROOT / "tests" / "cases"
 VOLTS = [0.40 + 0.01 * k for k in range(71)]  # 0.40 to 1.10 V
 TEMPS = [0.0, 30.0, 60.0, 90.0]
+BLOCK_TEMPS = [0.0, 90.0]
+
+
+def held(value):
+    """A block quantity that does not move with temperature."""
+    return [value for _ in BLOCK_TEMPS]
 
 
 def parameters(current=lambda volts, temp: 1e-12, cap=100e-15, delays=(0.0, 0.0), **changes):
@@ -35,18 +41,28 @@ def parameters(current=lambda volts, temp: 1e-12, cap=100e-15, delays=(0.0, 0.0)
         "fclk": 20e6,
         "vref": 1.0,
         "injection": 0.0,
-        "mid": 0.5,
-        "offset": 0.0,
+        "block_temps_c": list(BLOCK_TEMPS),
+        "mid": held(0.5),
+        "offset": held(0.0),
         "leak_temps_c": list(TEMPS),
         "leak_volts": list(VOLTS),
         "leak_amps": [[current(volts, temp) for volts in VOLTS] for temp in TEMPS],
-        "cap_volts": list(VOLTS),
-        "cap_farads": [cap] * len(VOLTS),
-        "ramp_slopes": [1.0, 1e6],
-        "ramp_delays": list(delays),
-        "comparator_noise_v": 0.0,
+        "cap_volts": held(list(VOLTS)),
+        "cap_farads": held([cap] * len(VOLTS)),
+        "ramp_slopes": held([1.0, 1e6]),
+        "ramp_delays": held(list(delays)),
+        "comparator_noise_v": held(0.0),
     }
     table.update(changes)
+    return table
+
+
+def recorded(path):
+    """A recorded parameter file of one temperature, its block quantities held from 0 to 90 C."""
+    table = load_parameters(path)
+    for name in ("mid", "offset", "cap_volts", "cap_farads", "ramp_slopes", "ramp_delays", "comparator_noise_v"):
+        table[name] = held(table[name])
+    table["block_temps_c"] = list(BLOCK_TEMPS)
     return table
 
 
@@ -88,7 +104,7 @@ def test_release_below_the_trip_fails():
 def test_injection_and_offset_move_the_window_their_own_way():
     base = Model(parameters()).pulse_width(27)
     higher_release = Model(parameters(injection=0.01)).pulse_width(27)
-    higher_trip = Model(parameters(offset=0.01)).pulse_width(27)
+    higher_trip = Model(parameters(offset=held(0.01))).pulse_width(27)
     step = 100e-15 * 0.01 / 1e-12
     assert higher_release - base == pytest.approx(step, rel=1e-9)
     assert base - higher_trip == pytest.approx(step, rel=1e-9)
@@ -97,7 +113,7 @@ def test_injection_and_offset_move_the_window_their_own_way():
 def test_capacitance_varies_with_voltage_linearly():
     volts = list(VOLTS)
     caps = [100e-15 + 100e-15 * volt for volt in volts]
-    model = Model(parameters(cap_farads=caps))
+    model = Model(parameters(cap_farads=held(caps)))
     # integral of (100f + 100f V) dV from 0.5 to 1.0, over 1 pA
     assert model.pulse_width(27) == pytest.approx((50e-15 + 100e-15 * 0.375) / 1e-12, rel=1e-9)
 
@@ -114,21 +130,67 @@ def test_outside_the_grid_fails():
     with pytest.raises(ModelError):
         model.leakage(0.7, 95.0)
     with pytest.raises(ModelError):
-        model.capacitance(1.2)
+        model.capacitance(1.2, 27.0)
+    with pytest.raises(ModelError):
+        Model(parameters(block_temps_c=[10.0, 80.0])).pulse_width(5.0)
 
 
 def test_delay_is_added_at_the_slope_of_the_ramp():
     # 1 pA on 100 fF is 10 V/s, a tenth of the way from 1 to 1e6 V/s in ln(slope)
     model = Model(parameters(delays=(1e-6, 7e-6)))
     assert model.slope(27) == pytest.approx(10.0, rel=1e-12)
-    assert model.delay(10.0) == pytest.approx(1e-6 + 6e-6 / 6, rel=1e-9)
+    assert model.delay(10.0, 27.0) == pytest.approx(1e-6 + 6e-6 / 6, rel=1e-9)
     assert model.pulse_width(27) == pytest.approx(0.05 + 2e-6, rel=1e-9)
 
 
 def test_delay_holds_its_end_values_and_takes_ramps_in_any_order():
-    model = Model(parameters(ramp_slopes=[1e6, 1.0], ramp_delays=[7e-6, 1e-6]))
-    assert model.delay(0.01) == pytest.approx(1e-6)
-    assert model.delay(1e9) == pytest.approx(7e-6)
+    model = Model(parameters(ramp_slopes=held([1e6, 1.0]), ramp_delays=held([7e-6, 1e-6])))
+    assert model.delay(0.01, 27.0) == pytest.approx(1e-6)
+    assert model.delay(1e9, 27.0) == pytest.approx(7e-6)
+
+
+def test_trip_follows_mid_and_offset_linearly_in_temperature():
+    model = Model(parameters(mid=[0.5, 0.503], offset=[0.0, 0.009]))
+    assert model.trip(30.0) == pytest.approx(0.504, rel=1e-12)
+    assert model.pulse_width(30.0) == pytest.approx(100e-15 * (1.0 - 0.504) / 1e-12, rel=1e-9)
+
+
+def test_capacitance_is_linear_in_temperature():
+    model = Model(parameters(cap_farads=[[100e-15] * len(VOLTS), [190e-15] * len(VOLTS)]))
+    assert model.pulse_width(0.0) == pytest.approx(100e-15 * 0.5 / 1e-12, rel=1e-9)
+    assert model.pulse_width(30.0) == pytest.approx(130e-15 * 0.5 / 1e-12, rel=1e-9)
+    assert model.pulse_width(90.0) == pytest.approx(190e-15 * 0.5 / 1e-12, rel=1e-9)
+
+
+def test_capacitance_curves_may_lie_on_their_own_voltage_grids():
+    # 100 fF + 100 fF/V at 0 C and 200 fF + 100 fF/V at 90 C, so at 45 C the
+    # integral from 0.5 to 1.0 V is 150 fF * 0.5 V + 100 fF/V * 0.375 V^2
+    coarse = [0.40, 0.70, 1.10]
+    model = Model(parameters(
+        cap_volts=[list(VOLTS), coarse],
+        cap_farads=[[100e-15 + 100e-15 * volts for volts in VOLTS], [200e-15 + 100e-15 * volts for volts in coarse]],
+    ))
+    assert model.capacitance(0.55, 45.0) == pytest.approx(205e-15, rel=1e-9)
+    assert model.pulse_width(45.0) == pytest.approx((75e-15 + 37.5e-15) / 1e-12, rel=1e-9)
+
+
+def test_delay_is_linear_in_ln_slope_and_in_temperature():
+    # 10 V/s at every temperature: 2 us on the 0 C ramps, 4 us on the 90 C ramps
+    model = Model(parameters(ramp_delays=[[1e-6, 7e-6], [4e-6, 4e-6]]))
+    assert model.delay(10.0, 0.0) == pytest.approx(2e-6, rel=1e-9)
+    assert model.delay(10.0, 90.0) == pytest.approx(4e-6, rel=1e-9)
+    assert model.pulse_width(45.0) == pytest.approx(0.05 + 3e-6, rel=1e-9)
+
+
+def test_block_temperatures_of_any_count_interpolate_piecewise():
+    temps = [0.0, 30.0, 60.0, 90.0]
+    model = Model(parameters(block_temps_c=temps, mid=[0.5] * 4, offset=[0.0, 0.003, 0.003, 0.012],
+                             comparator_noise_v=[0.0] * 4, cap_volts=[list(VOLTS)] * 4,
+                             cap_farads=[[100e-15] * len(VOLTS)] * 4, ramp_slopes=[[1.0, 1e6]] * 4,
+                             ramp_delays=[[0.0, 0.0]] * 4))
+    assert model.trip(15.0) == pytest.approx(0.5015, rel=1e-12)
+    assert model.trip(45.0) == pytest.approx(0.503, rel=1e-12)
+    assert model.trip(80.0) == pytest.approx(0.509, rel=1e-12)
 
 
 # PARAMETERS
@@ -147,11 +209,18 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"offset": None},
-    {"mid": float("nan")},
+    {"mid": [0.5, float("nan")]},
+    {"mid": [0.5]},
+    {"block_temps_c": [90.0, 0.0]},
     {"leak_amps": [[1e-12] * len(VOLTS)] * 3},
     {"leak_amps": [[-1e-12] * len(VOLTS)] * len(TEMPS)},
-    {"cap_volts": list(reversed(VOLTS))},
-    {"ramp_delays": [0.0]},
+    {"cap_volts": held(list(reversed(VOLTS)))},
+    {"cap_farads": [[100e-15] * len(VOLTS)]},
+    {"cap_farads": [[100e-15] * len(VOLTS), [100e-15] * 3]},
+    {"ramp_delays": held([0.0])},
+    {"ramp_slopes": [1.0, 1e6]},
+    {"comparator_noise_v": 0.0},
+    {"offset": [0.0, 0.6]},
     {"fclk": "20e6"},
 ])
 def test_bad_parameters_fail(change):
@@ -166,9 +235,14 @@ def test_missing_parameter_fails():
         Model(table)
 
 
-def test_recorded_parameters_still_load_and_give_their_width():
-    model = Model(load_parameters(CASES / "model_parameters_tt_27c.json"))
+def test_recorded_parameters_held_in_temperature_give_their_width():
+    model = Model(recorded(CASES / "model_parameters_tt_27c.json"))
     assert model.pulse_width(27) * 1e6 == pytest.approx(845.11, rel=1e-4)
+
+
+def test_parameters_of_one_temperature_alone_fail():
+    with pytest.raises(ModelError):
+        Model(load_parameters(CASES / "model_parameters_tt_27c.json"))
 
 
 # TRIM
@@ -235,7 +309,7 @@ def test_pulse_error_is_printed_as_a_magnitude_with_its_sign_apart():
 def test_noise_estimate_has_its_closed_form():
     # t = C dV / I with I ~ exp(-E/kT), so sigma_T = sigma_V / dV * T^2 / E
     sigma = 1e-3
-    model = Model(parameters(current=arrhenius(), comparator_noise_v=sigma, cap=1e-9))
+    model = Model(parameters(current=arrhenius(), comparator_noise_v=held(sigma), cap=1e-9))
     ktc = bench.BOLTZMANN * (27 + KELVIN) / 1e-9
     expected = math.sqrt(sigma ** 2 + ktc) / 0.5 * (27 + KELVIN) ** 2 / 6000.0
     assert bench.noise_estimate_c(model, 27.0) == pytest.approx(expected, rel=1e-3)
@@ -251,64 +325,185 @@ def counted_intercept(cap, t1=25, t2=85, fclk=20e6):
     return (x1 * math.log(w2) - x2 * math.log(w1)) / (x1 - x2)
 
 
-def test_intercept_of_a_known_law():
+def test_one_point_trim_of_a_known_law():
     # Quantisation at 85 C moves the counted intercept 0.003 off the law's own,
     # so the expected value is taken on the counts.
     table = parameters(current=arrhenius(), cap=10e-15, transistor_width=5e-3)
     expected = counted_intercept(10e-15)
     assert abs(expected - arrhenius_intercept(10e-15)) < 0.005
-    printed = bench.figures(table, 25, 85, expected)
-    assert printed["intercept"] == pytest.approx(expected, abs=1e-9)
-    assert printed["intercept_shift"] == pytest.approx(0.0, abs=1e-9)
-    assert printed["one_point_error_c"] < 0.02
-
-
-def test_intercept_shift_is_a_magnitude_either_side():
-    table = parameters(current=arrhenius(), cap=10e-15, transistor_width=5e-3)
-    expected = counted_intercept(10e-15)
-    for common in (expected - 0.02, expected + 0.02):
-        assert bench.figures(table, 25, 85, common)["intercept_shift"] == pytest.approx(0.02, abs=1e-9)
-
-
-def test_longer_pulse_at_fixed_gain_shows_as_an_intercept_shift():
-    table = load_parameters(CASES / "model_parameters_tt_27c.json")
     own, _ = count_trim(Model(table), 25, 85)
-    assert bench.figures(table, 25, 85, own)["intercept_shift"] == pytest.approx(0.0, abs=1e-12)
-    scaled = dict(table, cap_farads=[cap * 1.05 for cap in table["cap_farads"]])
+    assert own == pytest.approx(expected, abs=1e-9)
+    assert bench.figures(table, 25, 85, expected)["one_point_error_c"] < 0.02
+
+
+def test_longer_pulse_at_fixed_gain_moves_the_intercept():
+    table = recorded(CASES / "model_parameters_tt_27c.json")
+    own, _ = count_trim(Model(table), 25, 85)
+    scaled = dict(table, cap_farads=[[cap * 1.05 for cap in row] for row in table["cap_farads"]])
     assert Model(scaled).pulse_width(27) / Model(table).pulse_width(27) == pytest.approx(1.05, abs=0.002)
-    assert bench.figures(scaled, 25, 85, own)["intercept_shift"] > 0.03
+    assert count_trim(Model(scaled), 25, 85)[0] - own > 0.03
+
+
+# SWEEP AGAINST THE TRANSISTORS
+
+def swept(error_0, error_90, **changes):
+    """Parameters whose transistor widths at 0 and 90 C lie error_0 and error_90 percent below the model's."""
+    table = parameters(current=arrhenius(), cap=10e-15, transistor_width=5e-3, **changes)
+    model = Model(table)
+    table["sweep_temps_c"] = [0.0, 90.0]
+    table["sweep_widths"] = [model.pulse_width(0.0) / (1 + error_0 / 100),
+                             model.pulse_width(90.0) / (1 + error_90 / 100)]
+    return table
+
+
+@pytest.mark.parametrize("error_0, error_90", [(0.6, 0.1), (0.1, 0.6), (-0.6, 0.1), (0.1, -0.6)])
+def test_sweep_error_reads_the_worse_end_in_either_order(error_0, error_90):
+    printed = bench.figures(swept(error_0, error_90), 25, 85, counted_intercept(10e-15))
+    assert printed["sweep_error_pct"] == pytest.approx(0.6, rel=1e-9)
+    assert not printed["sweep_error_pct"] <= 0.5
+    assert printed["sweep_error_0c_pct"] == pytest.approx(error_0, rel=1e-9)
+    assert printed["sweep_error_90c_pct"] == pytest.approx(error_90, rel=1e-9)
+
+
+def test_sweep_error_within_the_bar_reads_its_own_size():
+    printed = bench.figures(swept(-0.2, 0.3), 25, 85, counted_intercept(10e-15))
+    assert printed["sweep_error_pct"] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_run_with_mismatch_prints_no_sweep_error():
+    table = swept(0.6, 0.1)
+    table.update(sweep_temps_c=[], sweep_widths=[])
+    printed = bench.figures(table, 25, 85, counted_intercept(10e-15))
+    assert not any(name.startswith("sweep_error") for name in printed)
+
+
+@pytest.mark.parametrize("temps, widths", [
+    ([0.0, 90.0], [5e-3]),
+    ([0.0, 90.0], [5e-3, 0.0]),
+    ([0.0, 90.0], [5e-3, float("nan")]),
+    ([], []),
+])
+def test_missing_or_bad_transistor_width_fails(temps, widths):
+    model = Model(parameters(current=arrhenius(), cap=10e-15))
+    with pytest.raises(MeasureError):
+        bench.sweep_errors(model, temps, widths)
 
 
 # LOG PARSING
 
+LOG = """
+Circuit: hoist-therm model: block parameters and transistor transients of the core
+
+model_temp_c = 27
+supply_v = 1.8
+fclk = 2E+07
+mismatch_switch = 0
+release_t           =  3.300661e-06
+cmp_t               =  8.481737e-04
+width 27 0.000844873
+vref_release_v      =  9.983800e-01
+sense_release_v     =  9.989430e-01
+width 0 0.00536042
+width 90 3.02987E-05
+coarse              =  5.005000e-01
+trip_v              =  5.004205e-01
+mid_v               =  4.992530e-01
+trip 0 0.500421 0.499253
+cap 0 0.490421 4.9E-13
+cap 0 0.500421 5.8E-13
+cap 0 0.510421 4.0E-13
+ramp 0 90.6421 4.451E-07
+ramp 0 362.568 4.326E-07
+noise 0 4371.22 8.13625E-05
+trip_v              =  5.013392e-01
+mid_v               =  4.993090e-01
+trip 90 0.501339 0.499309
+cap 90 0.491339 5.1E-13
+cap 90 0.501339 5.9E-13
+cap 90 0.511339 4.1E-13
+ramp 90 1014.17 3.6784E-07
+ramp 90 4056.7 2.79091E-07
+noise 90 19531 0.000114103
+leak 0 0.47 1.0E-13
+leak 0 0.49 1.2E-13
+leak 90 0.47 2.0E-11
+leak 90 0.49 2.5E-11
+"""
+
+# A sample: the kit's mismatch switch is set and the core is timed at 27 C alone.
+SAMPLE_LOG = (LOG.replace("mismatch_switch = 0", "mismatch_switch = 1")
+              .replace("width 0 0.00536042\n", "").replace("width 90 3.02987E-05\n", ""))
+
+
 def test_log_gives_the_parameters():
-    parsed = bench.parameters_from_log((CASES / "model_run.log").read_text())
+    parsed = bench.parameters_from_log(LOG)
+    assert parsed["mismatch"] is False
     assert parsed["vref"] == pytest.approx(0.99838)
     assert parsed["injection"] == pytest.approx(0.998943 - 0.99838)
-    assert parsed["offset"] == pytest.approx(0.5005664 - 0.499269)
+    assert parsed["block_temps_c"] == [0.0, 90.0]
+    assert parsed["mid"] == [0.499253, 0.499309]
+    assert parsed["offset"] == pytest.approx([0.500421 - 0.499253, 0.501339 - 0.499309])
+    assert parsed["comparator_noise_v"] == [8.13625e-05, 0.000114103]
     assert parsed["leak_temps_c"] == [0.0, 90.0]
     assert parsed["leak_volts"] == [0.47, 0.49]
     assert parsed["leak_amps"] == [[1.0e-13, 1.2e-13], [2.0e-11, 2.5e-11]]
-    assert parsed["cap_volts"] == [0.47, 0.48, 0.49]
-    assert parsed["ramp_slopes"] == [43.6, 1180.0]
-    assert parsed["ramp_delays"] == [6.8e-07, 3.9e-07]
+    assert parsed["cap_volts"] == [[0.490421, 0.500421, 0.510421], [0.491339, 0.501339, 0.511339]]
+    assert parsed["cap_farads"] == [[4.9e-13, 5.8e-13, 4.0e-13], [5.1e-13, 5.9e-13, 4.1e-13]]
+    assert parsed["ramp_slopes"] == [[90.6421, 362.568], [1014.17, 4056.7]]
+    assert parsed["ramp_delays"] == [[4.451e-07, 4.326e-07], [3.6784e-07, 2.79091e-07]]
+    assert parsed["transistor_width"] == pytest.approx(0.000844873)
+    assert parsed["sweep_temps_c"] == [0.0, 90.0]
+    assert parsed["sweep_widths"] == [0.00536042, 3.02987e-05]
+
+
+def test_sample_log_has_no_sweep():
+    parsed = bench.parameters_from_log(SAMPLE_LOG)
+    assert parsed["mismatch"] is True
+    assert parsed["sweep_temps_c"] == [] and parsed["sweep_widths"] == []
     assert parsed["transistor_width"] == pytest.approx(0.000844873)
 
 
 @pytest.mark.parametrize("old, new", [
     ("leak 90 0.49 2.5E-11", "leak 90 0.49 2.5E-11Note: Starting dynamic gmin stepping"),
     ("leak 90 0.49 2.5E-11", ""),
-    ("ramp 1180 3.9E-07", "ramp 1180 "),
-    ("cap 0.48 4.2E-13", "cap 0.48 nan"),
-    ("mid_v               =  4.992690e-01", ""),
-    ("trip_v              =  5.005664e-01", "trip_v = 5.005664e-01\ntrip_v = 5.0e-01"),
-    ("comparator_noise_v = 6.05966E-05", "comparator_noise_v = "),
+    ("ramp 90 4056.7 2.79091E-07", "ramp 90 4056.7 "),
+    ("cap 90 0.501339 5.9E-13", "cap 90 0.501339 nan"),
+    ("noise 90 19531 0.000114103", ""),
+    ("trip 90 0.501339 0.499309", "trip 90 0.501339 0.499309\ntrip 90 0.5 0.499"),
+    ("trip 0 0.500421 0.499253\n", ""),
+    ("sense_release_v     =  9.989430e-01", ""),
+    ("mismatch_switch = 0", ""),
+    ("mismatch_switch = 0", "mismatch_switch = 0.5"),
+    ("width 27 0.000844873", ""),
+    ("width 90 3.02987E-05", ""),
+    ("width 0 0.00536042", "width 0 0.00536042 Note"),
+    ("width 0 0.00536042", "width 0 -0.00536042"),
+    ("width 90 3.02987E-05", "width 90 3.02987E-05\nwidth 90 3.1E-05"),
+    ("mismatch_switch = 0", "mismatch_switch = 1"),
 ])
 def test_garbled_or_missing_log_lines_fail(old, new):
-    text = (CASES / "model_run.log").read_text()
-    assert old in text
+    assert old in LOG
     with pytest.raises(MeasureError):
-        bench.parameters_from_log(text.replace(old, new))
+        bench.parameters_from_log(LOG.replace(old, new))
+
+
+@pytest.mark.parametrize("log, vdd, temp, seed", [
+    (LOG, 1.8, 27.0, ""),
+    (SAMPLE_LOG, 1.8, 27.0, "3"),
+])
+def test_run_matches_its_deck(log, vdd, temp, seed):
+    bench.check_run(bench.parameters_from_log(log), vdd, temp, seed)
+
+
+@pytest.mark.parametrize("log, vdd, temp, seed", [
+    (LOG, 1.8, 27.0, "3"),
+    (SAMPLE_LOG, 1.8, 27.0, ""),
+    (LOG, 1.62, 27.0, ""),
+    (LOG, 1.8, 0.0, ""),
+])
+def test_run_that_differs_from_its_deck_fails(log, vdd, temp, seed):
+    with pytest.raises(MeasureError):
+        bench.check_run(bench.parameters_from_log(log), vdd, temp, seed)
 
 
 # MAKE TRIM TABLE
@@ -331,15 +526,20 @@ def test_one_point_table_names_its_generator_and_intercept():
     assert len([line for line in lines if line.startswith("tt ")]) == 91
 
 
+def recorded_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(recorded(CASES / "model_parameters_tt_27c.json")))
+    return path
+
+
 def test_one_point_table_without_the_intercept_file_fails(tmp_path):
     assert trim_table.main(["--t1", "25", "--intercept", str(tmp_path / "intercept.txt"),
-                            str(CASES / "model_parameters_tt_27c.json")]) == 1
+                            str(recorded_file(tmp_path))]) == 1
 
 
-def test_two_point_table_writes_the_intercept_file(tmp_path):
-    path = tmp_path / "intercept.txt"
-    assert trim_table.main(["--t1", "25", "--t2", "85", "--intercept", str(path),
-                            str(CASES / "model_parameters_tt_27c.json")]) == 0
-    own, _ = count_trim(Model(load_parameters(CASES / "model_parameters_tt_27c.json")), 25, 85)
-    text = path.read_text()
-    assert f"intercept_tt = {own:.9g}" in text and f"common_intercept = {own:.9g}" in text
+def test_two_point_table_gives_each_corner_intercept_and_gain(tmp_path, capsys):
+    path = recorded_file(tmp_path)
+    assert trim_table.main(["--t1", "25", "--t2", "85", "--intercept", str(tmp_path / "intercept.txt"),
+                            str(path)]) == 0
+    own, gain = count_trim(Model(load_parameters(path)), 25, 85)
+    assert f"at tt: intercept {own:.4f}, gain {gain:.1f} K" in capsys.readouterr().out

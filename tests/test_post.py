@@ -130,3 +130,33 @@ def test_post_without_log_fails(tmp_path, monkeypatch):
 
 def test_post_unknown_bench_fails():
     assert post.main(["post.py", "nokit"]) == 2
+
+
+# CO-SIMULATION MESSAGES
+
+def run_sensor_post(tmp_path, monkeypatch, extra=""):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("error                                        0\n" + sensor_log() + "\n" + extra)
+    return post.main(["post.py", "sensor"])
+
+
+def test_clean_cosim_log_passes(tmp_path, monkeypatch, capsys):
+    assert run_sensor_post(tmp_path, monkeypatch) == 0
+    assert printed(capsys)["count"] == 201
+
+
+@pytest.mark.parametrize("message", [
+    "Instance: xlogic   Message: XSPICE time is behind vtime:\nXSPICE 1.2e-05\nCosim  1.3e-05",
+    "Error: time reversal (1.2e-05->1.1e-05) in Icarus Shim VPI!",
+    "Icarus shim failed in function vpi_get_time: no value",
+    "Warning simulated event is in the past:\nXSPICE 1e-05\nEvent  9e-06\nCosim  1e-05",
+    "WARNING: client simulator requested output in the past: 1e-05 < 2e-05",
+    "d_cosim failed to load simulation binary hoist_cosim.vvp.",
+])
+def test_cosim_error_in_log_fails(tmp_path, monkeypatch, message):
+    assert run_sensor_post(tmp_path, monkeypatch, message) == 1
+
+
+def test_cosim_error_is_named():
+    with pytest.raises(MeasureError, match="behind vtime"):
+        post.cosim_check("fclk = 2e7\nXSPICE time is behind vtime:\n")

@@ -116,3 +116,37 @@ def test_unknown_corner_fails():
 def test_mixed_res_and_cap_without_a_kit_set_fails():
     with pytest.raises(corner.CornerError):
         corner.header(corner.corner("tt"), "/kit", res="high")
+
+
+# ONE-POINT READINGS
+
+def test_one_point_record_known_answer():
+    # The law's own intercept reads every temperature back within a count's worth.
+    widths = {temp: law(temp) for temp in (0, 25, 55, 90)}
+    rows = sweep.one_point_record(widths, FCLK, 25, -26.0)
+    assert [row[0] for row in rows] == [0, 25, 55, 90]
+    assert rows[1][2] == math.floor(law(25) * FCLK) + 2
+    for temp, _, _, reading, error in rows:
+        assert error == pytest.approx(reading - temp)
+        assert abs(error) < 0.12
+
+
+def test_one_point_record_follows_the_intercept():
+    # An intercept 0.05 low raises the gain by 0.05 * 298.15 K: on widths 90 C
+    # reads 0.21 C low and 0 C 0.06 C high, and the count's offset is worth under 0.06 C.
+    widths = {temp: law(temp) for temp in (0, 25, 55, 90)}
+    rows = {row[0]: row for row in sweep.one_point_record(widths, FCLK, 25, -26.05)}
+    assert rows[90][4] == pytest.approx(-0.21, abs=0.06)
+    assert rows[0][4] == pytest.approx(0.06, abs=0.06)
+
+
+def test_one_point_record_without_trim_width_has_no_readings():
+    widths = {0: law(0), 25: None, 90: law(90)}
+    rows = sweep.one_point_record(widths, FCLK, 25, -26.0)
+    assert all(row[3] is None for row in rows)
+
+
+def test_one_point_table_names_its_intercept():
+    rows = sweep.one_point_record({temp: law(temp) for temp in (25, 85)}, FCLK, 25, -26.0)
+    text = sweep.table({"tt": ({}, rows, "")}, "extracted", FCLK, 25, 85, intercept=-26.0)
+    assert "one-point trim" in text and "-26.0000" in text
