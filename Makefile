@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(patsubst design/%.sch,build/xschem/%.spice,$(wildcard design/*.sch))
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all build netlist rtl layout blocks typ nominal sweep crossings interface skew logic flow trim plots check clean
+.PHONY: all build netlist rtl layout blocks typ nominal sweep crossings interface power-corners skew logic flow trim plots check clean
 
 all: build
 
@@ -112,6 +112,14 @@ crossings: netlist build/extracted/hoist_core.spice
 interface: netlist build/extracted/hoist_core.spice
 	python3 benches/interface.py --out doc/interface.txt
 
+# POWER OVER TEMPERATURE
+# Energy per conversion, power at 20 conversions a second and idle power at
+# ss, 0 C, tt, 27 C and ff, 90 C, recorded under doc/ and judged by no row.
+# The logic's leakage is a transient of the routed gate netlist, some minutes a corner.
+power-corners: build
+	python3 benches/power_corners.py --out doc/power_corners.txt
+	python3 doc/power_plot.py doc/power_corners.txt $(PLOT_DIR)/power_corners.png
+
 # SKEWED CORNER
 # The typical corner with one group of the fs corner's device parameters at a
 # time, for the parameter that moves fs's intercept. Recorded under doc/.
@@ -163,6 +171,7 @@ PLOT_DIR ?= doc/plots
 
 plots: build/layout/hoist_core.gds
 	python3 doc/plots.py --out $(PLOT_DIR)
+	python3 doc/power_plot.py doc/power_corners.txt $(PLOT_DIR)/power_corners.png
 
 # LOGIC BENCHES
 # Self-checking bench and reset test in Icarus, on the kit's functional cell models.

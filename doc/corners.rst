@@ -166,10 +166,10 @@ Trim at the crossings
 ``make crossings`` runs the trim deck on the extracted core (``build/extracted/hoist_core.spice``)
 without mismatch at eight conditions off the limits' corners, four at a time, and writes
 doc/crossings_one_point.txt. Each condition gives its widths at 0, 25, 55, 85 and 90 C, the error
-after the two-point trim at 25 and 85 C (read at 0, 25, 55 and 90 C), and the errors after a
-one-point trim through the committed common intercept (-26.1488, model/intercept.txt), trimmed at
-25 C and read at 0, 55 and 90 C, or trimmed at 55 C and read at 0, 25 and 90 C. These runs are
-records and no row reads them.
+after the two-point trim at 25 and 85 C on analog widths (read at 0, 25, 55 and 90 C), and the
+errors after a one-point trim on the logic's counts through the committed common intercept
+(-26.1200, model/intercept.txt), trimmed at 25 C and read at 0, 55 and 90 C, or trimmed at 55 C
+and read at 0, 25 and 90 C. These runs are records and no row reads them.
 
 .. list-table:: Errors after trim, extracted core (C)
    :header-rows: 1
@@ -181,56 +181,93 @@ records and no row reads them.
      - Width at 0 C (ms)
    * - tt, res and cap high
      - 0.059
-     - 0.199
-     - 0.238
+     - 0.121
+     - 0.169
      - 5.52
    * - tt, res and cap low
      - 0.056
-     - 0.058
-     - 0.094
+     - 0.081
+     - 0.082
      - 5.21
    * - ss, res and cap low
      - 0.123
-     - 0.113
-     - 0.177
+     - 0.166
+     - 0.203
      - 12.01
    * - ff, res and cap high
      - 0.033
-     - 0.107
-     - 0.131
+     - 0.056
+     - 0.065
      - 2.40
    * - ss at 1.98 V
      - 0.123
-     - 0.176
-     - 0.314
+     - 0.143
+     - 0.245
      - 12.71
    * - ff at 1.62 V
      - 0.029
-     - 0.124
-     - 0.096
+     - 0.114
+     - 0.088
      - 2.26
    * - sf, 1.8 V, res and cap nominal
      - 0.025
-     - 0.180
-     - 0.132
+     - 0.199
+     - 0.187
      - 1.67
    * - fs, 1.8 V, res and cap nominal
      - 0.380
-     - 1.115
-     - 0.998
+     - 1.199
+     - 1.031
      - 17.04
 
 What we read from these runs:
 
-- Every condition within the limits' process corners stays within 0.32 C after either one-point
-  trim, and supply against temperature changes the errors little (``make crossings`` on the
-  compact core, commit 217c12a).
-- The kit's fs corner is the outlier. Its nfet_01v8_lvt threshold sits 27 mV above typical (ss
-  19 mV) while its pfets are fast, the 0 C pulse is 17.0 ms, longer than at ss, and the part's
-  intercept moves off the common one. It reads 1.115 C off after a 25 C trim, past the 1.0 C
+- Every condition within the limits' process corners stays within 0.25 C after either one-point
+  trim, and supply against temperature changes the errors little.
+- The kit's fs corner is the outlier. It reads 1.199 C off after a 25 C trim, past the 1.0 C
   stretch and within the 2.0 C limit, and 0.380 C after the two-point trim. fs is not a corner
-  of the specification, so no row was added. Its 17.0 ms pulse at 0 C and 1.8 V still fits the 40 ms
-  conversion limit.
+  of the specification, so no row was added. Its 17.0 ms pulse at 0 C and 1.8 V is a record of
+  conversion time too: with the precharge and the logic's cycles a conversion takes 17.04 ms there,
+  within the 40 ms limit that the specification sets at ss.
+
+Which parameter moves the fs intercept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+fs's own intercept on the trim bench is -26.388, 0.268 below A* and 0.278 below tt's, with a gain
+of 6104 K against tt's 5705 K. ``make skew`` runs the typical corner at 1.8 V with one group of
+the continuous models' parameters at a time taken from fs (doc/skew_fs.txt):
+
+.. list-table:: Intercept moved from tt's by one group of fs parameters
+   :header-rows: 1
+
+   * - Parameters taken from fs
+     - Intercept shift
+     - Gain (K)
+   * - pfet_01v8_lvt threshold (vth0 155 mV up)
+     - -0.152
+     - 5749
+   * - nfet_01v8_lvt threshold (the array, 27 mV up)
+     - -0.081
+     - 6033
+   * - junction capacitance (n+ to p-well 21% up, and the others)
+     - +0.045
+     - 5705
+   * - nfet_01v8
+     - -0.008
+     - 5707
+   * - pfet_01v8, both mobilities, nldd, n-well and drain resistance
+     - 0.000 to +0.001
+     - 5705
+
+The largest single mover is the threshold of pfet_01v8_lvt, which is used only in the comparator
+(its PMOS input pair and one bias device). It shortens the 85 C pulse by 2.8% and the 25 C pulse
+by 0.3%, and the trim's lever turns that into -0.15 of intercept with almost no change of gain. A
+change that grows with temperature this way points at the comparator's fixed delay or a leakage
+path of the input devices rather than at capacitance, which would scale the pulse evenly. We did
+not isolate which. The array's own threshold moves the gain by 330 K and the intercept by -0.08,
+and the drain junctions' capacitance lengthens the pulse evenly by 4.7%, which raises the
+intercept by 0.045. The groups do not add up exactly to fs's shift (-0.195 against -0.278),
+because they interact and fs also loads its own special-cell and non-fet model files.
 
 Comparator offset
 -----------------

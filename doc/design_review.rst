@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added case S1, and a third, of the drawn core, the model and the logic's flow and power, added cases D1 to D5. A fourth review, of a ratio mode for a one-point trim, added cases E1 to E5, and the mode was not built. A fifth, of the one-point trim from a common intercept and of the co-simulation clock, added cases F1 to F4. A sixth, of the logic's clock split for power and of the compact core and its LEF, added cases K1 to K7. Every number in the failing cases is a hand estimate from that reading. The last column names the run that covered each case when it was closed, with its figures at that time. The current figures are in doc/datasheet.rst.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second review of the plan added case S1, and a third, of the drawn core, the model and the logic's flow and power, added cases D1 to D5. A fourth review, of a ratio mode for a one-point trim, added cases E1 to E5, and the mode was not built. A fifth, of the one-point trim from a common intercept and of the co-simulation clock, added cases F1 to F4. A sixth, of the logic's clock split for power and of the compact core and its LEF, added cases K1 to K7. A seventh read the landed one-point trim and co-simulation clock and recomputed their figures from the committed tables (cases G1 to G5), and an eighth read the plan's sections on the transistor intercept and on the interface and power over temperature (cases H3 to H5). Every number in the failing cases is a hand estimate from that reading. The last column names the run that covered each case when it was closed, with its figures at that time. The current figures are in doc/datasheet.rst.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,43 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - medium
      - intercept_shift was run on the new extraction against the committed A* first, and A* and the one-point tables were then regenerated (``make trim T1=25 T2=85``, then ``make trim T1=25``).
      - Model bench without mismatch on the compact core against the old A* of -26.1231: intercept_shift 0.0221 at tt, 0.0231 at ss and 0.0320 at ff, so the row was missed at ff. The SENSE wiring fell from 47 to 36 fF and the tt, 27 C pulse from 845 to 822 us. Against the new A* of -26.1488 the row reads 0.0063 at tt, 0.0027 at ss and 0.0036 at ff.
+   * - G1
+     - A* came from the model, whose 0 to 90 C sweep took C(V) of SENSE and the comparator's delay at one temperature a corner. Against the transistors it drifted by up to 1% at the far end of the range, and the intercept, a long extrapolation, moved about six times as far. The transistors' own intercepts lay 0.036 (tt) and 0.045 (ss) from the model's, while the row intercept_shift compared the model with itself.
+     - medium
+     - A* comes from the trim bench on the extracted core at tt, ss and ff without mismatch (``make trim T1=25 T2=85``, benches/intercept.py, model/intercept.txt). The model bench takes C(V), the trip, MID, the comparator's delay against slope and its noise at 0, 30, 60 and 90 C, and the model interpolates them in temperature. The project row model_sweep_agreement holds the model to the same run's own transistor transients at 0 and 90 C within 0.5%.
+     - ``make trim T1=25 T2=85``: A* = -26.1200 from the transistors (tt -26.1097, ss -26.0982, ff -26.1521), against -26.1488 from the model before. ``signoff sim signoff/hoist_therm.toml model --samples 0`` at every corner and temperature: the model's sweep error at 0 and 90 C fell from up to 1.16% to at most 0.29% (ff), and the model's own two-point intercepts now lie 0.005, 0.002 and 0.009 from the transistors' at tt, ss and ff.
+   * - G2
+     - The transistor one-point rows read analog widths, while A* and the tester use counts N / f with N = floor(width f) + 2. At ff, 85 C the count sits 0.0036 above the width in ln, which the trim's lever makes 0.021 of intercept.
+     - low
+     - The trim bench reads every one-point figure on the logic's counts (measure.counted_width), and ``make crossings`` does too.
+     - tests/test_one_point.py: a width and count of known answer (10.03 us at 20 MHz counts 202), the count's offset worth 0.067 C at 90 C on the law, and a lost offset or a doubled clock fail. ``signoff sim signoff/hoist_therm.toml trim --samples 0``: one_point_error_25 0.057, 0.143 and 0.119 C at tt, ss and ff.
+   * - G3
+     - The sensor bench's post step passed a log that held d_cosim's "XSPICE time is behind vtime" or the Icarus shim's "time reversal", so a late logic input could pass.
+     - medium
+     - The sensor post step fails on either message and on every other error or warning string of d_cosim and the Icarus shim.
+     - tests/test_post.py: a log with each of six messages fails, and a clean one, which holds a node named error, passes.
+   * - G4
+     - Power was given only at tt, 27 C. At ss, 0 C the count is about 15 times larger and the logic switches for 13 ms, and the logic's leakage at ff, 90 C was not given.
+     - medium
+     - Energy per conversion and power at 20 conversions a second at ss, 0 C, tt, 27 C and ff, 90 C, and the idle power at each, are recorded with their sources (see H4).
+     - ``make power-corners`` (doc/power_corners.txt): 184.6 nJ a conversion and 3.75 uW at 20 a second at ss, 0 C, 15.3 nJ and 0.396 uW at tt, 27 C, and 0.556 nJ and 0.187 uW at ff, 90 C, with the logic idle at 0.072, 0.092 and 0.174 uW. The row power at tt, 27 C still reads 0.427 uW.
+   * - G5
+     - The pulse follows VREF's absolute value. A drift of VREF after the trim reads as temperature, and the datasheet gave VREF with no tolerance.
+     - medium
+     - ``make interface`` reruns the trim deck on the extracted core at tt and ss with 2 samples, with VREF at -5, -1, +1 and +5% and IBIAS at -30 and +30% after each sample's own trim, and the datasheet gives the tolerances.
+     - ``make interface`` (doc/interface.txt): VREF reads -0.092 C a percent at 0 C and -0.176 C a percent at 90 C (tt), linear over 5%. IBIAS moved by 30% shifts the reading by at most 0.039 C.
+   * - H3
+     - The transistor intercepts spread by about 0.04, so a row against the mean leaves ff near the limit, and one count at ff, 85 C moves an intercept by 0.015.
+     - medium
+     - Each corner's intercept is fitted on the logic's mean count (width f + 1.5, without the floor), and the row intercept_shift holds each corner against its own committed intercept on the trim bench.
+     - tests/test_one_point.py: three corners 0.04 apart each read under 1e-6 against their own, and a copy scaled by 3.1% reads 0.0305 and fails. On a copy of the design with the capacitor drawn 6.93 um square (SENSE capacitance 2.94% up, pulse 2.94% longer at the same gain) the row read 0.0266, 0.0287 and 0.0246 at tt, ss and ff and passed, and with it 7.01 um square (3.5% up) 0.0317 at tt and 0.0341 at ss, which fail, and 0.0292 at ff. 0.03 is a change of the pulse by 3.05%, so a 3.0% change sits just inside it. Command: in a copy, set W and L of C1 in design/hoist_cap.sch, then ``make netlist build/layout/hoist_core.gds`` and ``signoff sim signoff/hoist_therm.toml trim --corner tt --samples 0`` (and ss, ff).
+   * - H4
+     - "Power is lowest at 27 C" is false when hot, since the logic's leakage then dominates, and the kit has no Liberty at ss, 0 C, 1.62 V or at ff, 90 C, 1.98 V.
+     - medium
+     - The logic's leakage at those two conditions is taken on transistors (an idle transient of the routed gate netlist on the kit's cell netlists), its switching energy from report_power at the nearest Liberty corner with that corner's count, and the analog part from the power bench at each corner. Each figure names its source.
+     - ``make power-corners``: at ff, 90 C the idle logic is 0.174 uW of 0.187 uW (clk net 0.096 uW, leakage 0.073 uW, first gate 0.005 uW) on the kit's transistor models. The kit's ff_100C_1v95 Liberty gives 3.06 uW of leakage for the same netlist, against 0.129 uW on transistors at its own 100 C and 1.95 V, so the review's estimate of about 2 uW does not hold on the models that the core's rows use. Power is highest cold (3.75 uW at ss, 0 C), and the datasheet says so.
+   * - H5
+     - A model row that read the trim bench's widths would share results between benches, and a 0.3% bar left 0.09% of margin at ff, 90 C.
+     - medium
+     - The model bench times the core itself at 0 and 90 C in its runs without mismatch, in the same deck, and the row's limit is 0.5%.
+     - Row model_sweep_agreement (bench model, every corner without mismatch): 0.168% at tt, 0.098% at ss and 0.257% at ff in the spec run of commit bed32f0. tests/test_model.py: a 0.6% gap reads 0.6 and fails a 0.5 bar with either sign and either end worse.

@@ -67,4 +67,7 @@ Benches and simulation
   - A breakpoint 0.5 ns after every rising clock edge, from a repeating PWL source: no error at tt, ss and ff at 90 C and at tt, 27 C, but 77,606 time points and 182 s at tt, 27 C.
   - The same breakpoints from a second d_osc source through a dac_bridge, gated off while SENSE discharges with EN high and CMP low, when no output of the logic can change: no error at any of those four runs, 20,460 time points at tt, 27 C. The deck keeps this.
 
-  A larger step cap was tried with the gated marks. At 200 ns the tt, 27 C count less width moved 0.12 count from the analog clock's run, and at 500 ns 0.33 count, so the cap stays at 50 ns. With it the sensor rows read 1.168 counts at tt, 27 C (analog clock 1.120), and 1.347, 1.298 and 1.614 at ss, tt and ff at 90 C (1.303, 1.256 and 1.602), each with the same count. A run that overflows the counter gets no marks at its last edge, so it may still print the error, and such a run fails its flags row anyway.
+  A larger step cap was tried with the gated marks. At 200 ns the tt, 27 C count less width moved 0.12 count from the analog clock's run, and at 500 ns 0.33 count, so the cap stays at 50 ns. With it the sensor rows read 1.168 counts at tt, 27 C, and 1.347, 1.298 and 1.614 at ss, tt and ff at 90 C, in sensor runs on the extracted core while the clock of commit c2a3ffe was built. The analog clock had given 1.120, 1.303, 1.256 and 1.602 in the CI run of commit 4ed02c3, each with the same count. A run that overflows the counter gets no marks at its last edge, so it may still print the error, and such a run fails its flags row anyway.
+- **A* from the model.** The common intercept came from the model's 0 to 90 C sweep, which held C(V) of SENSE and the comparator's delay at the temperature of each corner's run. The sweep from each corner's own run drifted against the transistors by up to 1.05% at the far end of the range (ss at 90 C, from its 0 C run), and the intercept, fitted at 25 and 85 C, by 0.029 from the transistors' own mean (-26.1488 against -26.1200). A* now comes from the trim bench's transistor runs on counts, and the model takes its block parameters at 0, 30, 60 and 90 C, which brings its sweep within 0.29% of its own transients.
+- **Stale nominal map.** benches/nominal_map.txt, the typical corner's line through which the untrimmed reading is taken, was still that of the earlier core, so the untrimmed reading of tt without mismatch sat 0.48 C off at 55 C. The spread that the row untrimmed_sigma reports is not moved by it. ``make nominal`` was rerun on the compact core.
+- **Second transient in one model deck.** Timing the core at 0 and 90 C after its own temperature in one deck dropped the second transient's release breakpoint with a warning, since the source's breakpoints had already passed. Each transient now starts from a ``reset``.
