@@ -118,7 +118,6 @@ interface: netlist build/extracted/hoist_core.spice
 # The logic's leakage is a transient of the routed gate netlist, some minutes a corner.
 power-corners: build
 	python3 benches/power_corners.py --out doc/power_corners.txt
-	python3 doc/power_plot.py doc/power_corners.txt $(PLOT_DIR)/power_corners.png
 
 # SKEWED CORNER
 # The typical corner with one group of the fs corner's device parameters at a
@@ -171,7 +170,6 @@ PLOT_DIR ?= doc/plots
 
 plots: build/layout/hoist_core.gds
 	python3 doc/plots.py --out $(PLOT_DIR)
-	python3 doc/power_plot.py doc/power_corners.txt $(PLOT_DIR)/power_corners.png
 
 # LOGIC BENCHES
 # Self-checking bench and reset test in Icarus, on the kit's functional cell models.

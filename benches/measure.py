@@ -208,6 +208,22 @@ def intercept_shift(widths, fclk, committed):
     return abs(count_line(widths, fclk, *TRIM_POINTS)[0] - committed)
 
 
+# POWER
+
+def frame_power(energy_j, busy_s, idle_w, rate_hz):
+    """Mean power of one conversion a frame with idle for the rest of it, as its conversion and idle parts."""
+    for what, value in (("energy", energy_j), ("conversion time", busy_s), ("idle power", idle_w),
+                        ("rate", rate_hz)):
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{what} is {value}")
+    if energy_j <= 0 or idle_w < 0 or rate_hz <= 0:
+        raise MeasureError(f"energy {energy_j:g} J, idle power {idle_w:g} W, rate {rate_hz:g} Hz")
+    period = 1.0 / rate_hz
+    if busy_s <= 0 or busy_s >= period:
+        raise MeasureError(f"conversion of {busy_s:g} s does not fit a {period:g} s frame")
+    return {"conversion_w": energy_j * rate_hz, "idle_w": idle_w * (period - busy_s) * rate_hz}
+
+
 def slope_per_c(width_low, width_high, step_c):
     """d ln(width) / dT from two widths step_c apart; negative for this sensor."""
     if width_low <= 0 or width_high <= 0 or step_c <= 0:

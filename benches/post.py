@@ -13,6 +13,7 @@ from measure import (
     count_line,
     counted_width,
     figure,
+    frame_power,
     intercept_shift,
     one_point_error,
     pulse_width,
@@ -164,12 +165,7 @@ def power(figures):
     energy = figure(figures, "energy_conversion")
     busy = figure(figures, "time_conversion")
     idle = figure(figures, "power_idle")
-    period = 1.0 / rate
-    if busy <= 0 or busy >= period:
-        raise MeasureError(f"conversion of {busy:g} s does not fit a {period:g} s frame")
-    if energy <= 0 or idle < 0:
-        raise MeasureError("negative energy or idle power")
-    analog = (energy + idle * (period - busy)) * rate * 1e6
+    analog = sum(frame_power(energy, busy, idle, rate).values()) * 1e6
     emit("analog_uw", analog)
     emit("analog_idle_uw", idle * 1e6)
 

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from corner import CornerError, corner, header, spice_options
-from measure import MeasureError, count_of, figure, pulse_width, read_figures
+from measure import MeasureError, count_of, figure, frame_power, pulse_width, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
@@ -603,17 +603,6 @@ def run_idle(name, temp, folder):
 
 # COMPOSITION
 
-def frame(energy_j, time_s, idle_w, rate_hz):
-    """Mean power of one conversion a frame with idle for the rest, as the power bench composes it."""
-    period = 1.0 / rate_hz
-    for what, value in (("energy", energy_j), ("conversion time", time_s), ("idle power", idle_w)):
-        if value is None or not math.isfinite(value) or value < 0:
-            raise PowerError(f"{what} is {value}")
-    if not 0 < time_s < period:
-        raise PowerError(f"a conversion of {time_s:g} s does not fit a {period:g} s frame")
-    return {"conversion_w": energy_j * rate_hz, "idle_w": idle_w * (period - time_s) * rate_hz}
-
-
 def compose(analog, logic, idle):
     """One corner's record. The logic's conversion takes report_power's switching at its Liberty and the
     transistor leakage, and its idle the transistor leakage and what the running clock costs."""
@@ -623,7 +612,7 @@ def compose(analog, logic, idle):
     shares = {}
     for part, (energy, busy, idle_w) in {"analog": (analog["energy_j"], analog["time_s"], analog["idle_w"]),
                                           "logic": (logic_j, logic["time_s"], idle["idle_w"])}.items():
-        composed = frame(energy, busy, idle_w, rate)
+        composed = frame_power(energy, busy, idle_w, rate)
         shares[f"{part} conversion"] = composed["conversion_w"]
         shares[f"{part} idle"] = composed["idle_w"]
     return {

@@ -56,24 +56,25 @@ def record(widths, fclk, t1, t2):
     The trim takes the counts at t1 and t2, so quantisation is in the reading.
     Rows without a width, or all rows when a trim point failed, carry None.
     """
-    counts = {temp: count_of(width, fclk) if width else None for temp, width in widths.items()}
+    counts = counts_of(widths, fclk)
     trim = None
     if counts.get(t1) and counts.get(t2):
         trim = fit_trim(t1, counts[t1] / fclk, t2, counts[t2] / fclk)
-    rows = []
-    for temp in sorted(widths):
-        if counts[temp] is None or trim is None:
-            rows.append((temp, widths[temp], counts[temp], None, None))
-            continue
-        reading = read_temperature(trim, counts[temp] / fclk)
-        rows.append((temp, widths[temp], counts[temp], reading, reading - temp))
-    return rows
+    return readings(widths, counts, fclk, trim)
 
 
 def one_point_record(widths, fclk, t1, intercept):
     """Rows as record() gives them, read through a one-point trim on the count at t1 and the common intercept."""
-    counts = {temp: count_of(width, fclk) if width else None for temp, width in widths.items()}
+    counts = counts_of(widths, fclk)
     trim = one_point_trim(t1, counts[t1] / fclk, intercept) if counts.get(t1) else None
+    return readings(widths, counts, fclk, trim)
+
+
+def counts_of(widths, fclk):
+    return {temp: count_of(width, fclk) if width else None for temp, width in widths.items()}
+
+
+def readings(widths, counts, fclk, trim):
     rows = []
     for temp in sorted(widths):
         if counts[temp] is None or trim is None:

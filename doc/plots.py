@@ -15,6 +15,9 @@ import plot_layout  # noqa: E402
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "#1e88e5", "ss": "#e53935", "ff": "#43a047"}
 COLUMNS = ("corner", "temp_c", "width_us", "count", "reading_c", "error_c")
+POWER_CORNERS = ("ss", "tt", "ff")
+POWER_COLUMNS = ("temp_c", "vdd_v", "power_uw", "analog_uw", "logic_uw", "analog_idle_uw", "logic_idle_uw")
+PART_COLOURS = {"analog": "#1e88e5", "logic": "#e53935", "total": "#424242"}
 
 
 class PlotError(Exception):
@@ -46,6 +49,40 @@ def read_table(path):
             raise PlotError(f"{path}: unexpected line '{line}'")
         rows.setdefault(fields[0], []).append((temp, width, error))
     missing = [corner for corner in CORNERS if corner not in rows]
+    if missing:
+        raise PlotError(f"{path}: no rows for {', '.join(missing)}")
+    return rows
+
+
+def read_power_table(path):
+    """The first table of doc/power_corners.txt, by corner, as a dict of its figures."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise PlotError(f"cannot read {path}: {failure}")
+    columns = None
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("#"):
+            continue
+        if not line.strip():
+            if rows:
+                break
+            continue
+        fields = line.split()
+        if columns is None:
+            if fields[0] != "corner" or any(name not in fields for name in POWER_COLUMNS):
+                raise PlotError(f"{path}: unexpected header '{line}'")
+            columns = fields
+            continue
+        if len(fields) != len(columns):
+            raise PlotError(f"{path}: unexpected line '{line}'")
+        values = dict(zip(columns, fields))
+        try:
+            rows[fields[0]] = {name: float(values[name]) for name in POWER_COLUMNS}
+        except ValueError:
+            raise PlotError(f"{path}: unexpected line '{line}'")
+    missing = [corner for corner in POWER_CORNERS if corner not in rows]
     if missing:
         raise PlotError(f"{path}: no rows for {', '.join(missing)}")
     return rows
@@ -93,12 +130,41 @@ def trim_error(transistors, transistors_one_point, model, one_point, png):
     plt.close(figure)
 
 
+def power_corners(rows, png):
+    temps = [rows[corner]["temp_c"] for corner in POWER_CORNERS]
+    figure, (busy, idle) = plt.subplots(1, 2, figsize=(9, 4), dpi=100)
+
+    series = (("total", "power_uw", "-"), ("analog", "analog_uw", "--"), ("logic", "logic_uw", "--"))
+    for part, column, style in series:
+        busy.plot(temps, [rows[corner][column] for corner in POWER_CORNERS], style, marker="o",
+                  color=PART_COLOURS[part], label=part)
+    busy.set_title("At 20 conversions a second", fontsize=9)
+    busy.set_ylabel("Power (uW)")
+
+    for part, column in (("analog", "analog_idle_uw"), ("logic", "logic_idle_uw")):
+        idle.plot(temps, [rows[corner][column] for corner in POWER_CORNERS], "--", marker="o",
+                  color=PART_COLOURS[part], label=part)
+    idle.set_title("Idle", fontsize=9)
+
+    labels = [f"{temp:g}\n{corner}, {rows[corner]['vdd_v']:.2f} V" for corner, temp in zip(POWER_CORNERS, temps)]
+    for axes in (busy, idle):
+        axes.set_xticks(temps, labels, fontsize=8)
+        axes.set_yscale("log")
+        axes.set_xlabel("Temperature (C) and corner")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Datasheet plots from the recorded runs.")
     parser.add_argument("--sweep", default=str(ROOT / "doc" / "sweep_extracted.txt"))
     parser.add_argument("--sweep-one-point", default=str(ROOT / "doc" / "sweep_extracted_one_point.txt"))
     parser.add_argument("--trim", default=str(ROOT / "doc" / "trim_model.txt"))
     parser.add_argument("--one-point", default=str(ROOT / "doc" / "trim_one_point.txt"))
+    parser.add_argument("--power", default=str(ROOT / "doc" / "power_corners.txt"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "hoist_core.gds"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     args = parser.parse_args(argv)
@@ -109,11 +175,13 @@ def main(argv):
         transistors_one_point = read_table(args.sweep_one_point)
         model = read_table(args.trim)
         one_point = read_table(args.one_point)
+        power = read_power_table(args.power)
     except PlotError as failure:
         print(f"plots.py: {failure}", file=sys.stderr)
         return 1
     pulse_width(transistors, model, out / "pulse_width.png")
     trim_error(transistors, transistors_one_point, model, one_point, out / "trim_error.png")
+    power_corners(power, out / "power_corners.png")
     return plot_layout.main([args.gds, str(out / "hoist_core_layout.png")])
 
 
