@@ -13,6 +13,7 @@ from hoist_model import SLOPE_CAP_ABOVE_TRIP, Model, ModelError, one_point_sweep
 from measure import MeasureError, figure, read_figures, read_intercept  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
 KELVIN = 273.15
 INTERCEPT = ROOT / "model" / "intercept.txt"
 SCALARS = ("model_temp_c", "supply_v", "fclk", "mismatch_switch", "vref_release_v", "sense_release_v")
@@ -161,10 +162,24 @@ def _listed(temps):
 # FIGURES
 
 def noise_estimate_c(model, temp_c):
-    """Estimated reading spread in C from comparator noise and kT/C on SENSE at the trip."""
-    ktc = BOLTZMANN * (temp_c + KELVIN) / model.capacitance(model.trip(temp_c) + SLOPE_CAP_ABOVE_TRIP, temp_c)
+    """Estimated reading spread in C from three voltage variances on SENSE at the trip.
+
+    comparator: the comparator's input-referred noise over its bandwidth.
+    kT/C: the precharge's sampled noise on SENSE.
+    shot: q Q / C^2, for the charge Q = integral of C dV that the array removes
+    from the release to the trip. The array runs in weak inversion with VDS far
+    above kT/q, so its drain current carries full shot noise 2 q I, and SENSE
+    integrates it over the whole pulse. For a fixed C it is q dV / C, larger
+    than kT/C by q dV / kT.
+    The sigma in time is that in voltage over the slope at the trip, and in
+    temperature that over the pulse's own temperature slope.
+    """
+    trip = model.trip(temp_c)
+    cap = model.capacitance(trip + SLOPE_CAP_ABOVE_TRIP, temp_c)  # the slope's own capacitance
     comparator = model.block_value(model.comparator_noise, temp_c)
-    sigma_t = math.sqrt(comparator ** 2 + ktc) / model.slope(temp_c)
+    ktc = BOLTZMANN * (temp_c + KELVIN) / cap
+    shot = ELEMENTARY_CHARGE * model.discharge_charge(trip, model.release, temp_c) / cap ** 2
+    sigma_t = math.sqrt(comparator ** 2 + ktc + shot) / model.slope(temp_c)
     low = max(temp_c - 0.5, model.leak_temps[0], model.block_temps[0])
     high = min(temp_c + 0.5, model.leak_temps[-1], model.block_temps[-1])
     dt_dtemp = (model.pulse_width(high) - model.pulse_width(low)) / (high - low)

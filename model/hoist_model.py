@@ -242,6 +242,11 @@ class Model:
         return integrate(lambda volts: self.capacitance(volts, temp_c) / self.leakage(volts, temp_c),
                          v_low, v_high, knots)
 
+    def discharge_charge(self, v_low, v_high, temp_c):
+        """integral of C(V, T) dV from v_low to v_high: the charge that the array removes from SENSE."""
+        knots = [volts for k, _ in self._block_weights(temp_c) for volts in self.cap_volts[k]]
+        return integrate(lambda volts: self.capacitance(volts, temp_c), v_low, v_high, knots)
+
     def pulse_width(self, temp_c):
         return (self.discharge_time(self.trip(temp_c), self.release, temp_c)
                 + self.delay(self.slope(temp_c), temp_c))

@@ -307,12 +307,31 @@ def test_pulse_error_is_printed_as_a_magnitude_with_its_sign_apart():
 
 
 def test_noise_estimate_has_its_closed_form():
-    # t = C dV / I with I ~ exp(-E/kT), so sigma_T = sigma_V / dV * T^2 / E
-    sigma = 1e-3
-    model = Model(parameters(current=arrhenius(), comparator_noise_v=held(sigma), cap=1e-9))
-    ktc = bench.BOLTZMANN * (27 + KELVIN) / 1e-9
-    expected = math.sqrt(sigma ** 2 + ktc) / 0.5 * (27 + KELVIN) ** 2 / 6000.0
+    # t = Q / I with Q the integral of C dV from the trip (0.5 V) to the release
+    # (1.0 V) and I ~ exp(-E/kT), so |dt/dT| = t E / T^2. The three voltage
+    # variances at the trip are sigma^2, kT / Cs and q Q / Cs^2, with Cs the
+    # capacitance 20 mV above the trip, and the slope there is I / Cs, so
+    # sigma_T = sqrt(sigma^2 Cs^2 + kT Cs + q Q) / Q * T^2 / E.
+    # C = C0 (1 + V) makes Q = 0.875 C0 differ from Cs dV = 0.76 C0, and the
+    # three terms are of one size: 5.8e-35, 6.3e-36 and 1.4e-34 C^2.
+    base, sigma, kelvin = 1e-15, 5e-3, 27 + KELVIN
+    model = Model(parameters(current=arrhenius(), comparator_noise_v=held(sigma),
+                             cap_farads=held([base * (1 + volts) for volts in VOLTS])))
+    charge, cap = 0.875 * base, 1.52 * base
+    variance = (sigma * cap) ** 2 + bench.BOLTZMANN * kelvin * cap + bench.ELEMENTARY_CHARGE * charge
+    expected = math.sqrt(variance) / charge * kelvin ** 2 / 6000.0
     assert bench.noise_estimate_c(model, 27.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_shot_noise_exceeds_ktc_by_q_dv_over_kt():
+    # At a fixed C and a silent comparator the estimate is that of kT/C alone,
+    # sqrt(kT / C) / (dV / T^2 * E), times sqrt(1 + q dV / kT): about 4.5 at 27 C.
+    cap, kelvin = 100e-15, 27 + KELVIN
+    model = Model(parameters(current=arrhenius(), cap=cap))
+    ktc_alone = math.sqrt(bench.BOLTZMANN * kelvin / cap) / 0.5 * kelvin ** 2 / 6000.0
+    ratio = math.sqrt(1 + bench.ELEMENTARY_CHARGE * 0.5 / (bench.BOLTZMANN * kelvin))
+    assert ratio == pytest.approx(4.51, abs=0.01)
+    assert bench.noise_estimate_c(model, 27.0) == pytest.approx(ktc_alone * ratio, rel=1e-3)
 
 
 # ONE-POINT TRIM AND INTERCEPT
