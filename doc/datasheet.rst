@@ -342,7 +342,13 @@ A* is a property of the kit's models, not a measured one. It must be confirmed o
 
 The comparator's offset is taken out by the trim together with the leakage law. On the leaf schematic, over 20 seeds, its mean is -1.26, -0.82 and -4.33 mV at tt, ss and ff with a sigma of 2.68, 2.69 and 2.66 mV (``make bench-comparator_offset``, doc/corners.rst). On the extracted core without mismatch the model bench reads the trip 1.31, 0.84 and 4.50 mV above MID at tt 27 C, ss 0 C and ff 90 C (``make trim T1=25 T2=85`` on commit 67b53a4), the same size as the schematic's mean with the opposite sign convention.
 
-Noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the extracted core for the comparator's input-referred noise over its bandwidth, adds kT/C on SENSE, and divides the voltage sigma at the trip by the ramp's slope and the pulse's temperature slope. The estimate is 0.003 to 0.008 C of reading sigma, largest at ff, 90 C, in the same model runs.
+Noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench adds three voltage variances on SENSE at the trip and divides their root by the ramp's slope and the pulse's temperature slope:
+
+- the comparator's input-referred noise over its bandwidth, from .noise on the extracted core with SENSE held by a source;
+- kT/C of the precharge on SENSE;
+- the shot noise of the array's leakage, q Q / C^2 for the charge Q that the pulse removes, which .noise cannot see while SENSE is held. The array runs in weak inversion with its drains far above kT/q, so its current carries full shot noise, 2qI, and SENSE integrates it over the whole pulse. Over the swing dV at a fixed C this is q dV / C, larger than kT/C by q dV / kT: 16 to 21 from 90 to 0 C at the 0.5 V swing.
+
+In ``signoff sim signoff/hoist_therm.toml model --samples 0 --at temp=0,25,27,90`` on commit 7b649ad (extracted core, tt, ss and ff each at its own supply, without mismatch), the estimate is 0.012 to 0.024 C of reading sigma: 0.012 C at ss, 0 C, 0.015 C at tt, 27 C and 0.024 C at ff, 90 C, the largest. In the parameter files of those three runs the shot term is the largest of the three, 445 to 465 uV at the trip against 84 to 113 uV for the comparator and 94 to 113 uV for kT/C. No row of the specification reads noise.
 
 .. figure:: plots/pulse_width.png
 

@@ -71,3 +71,4 @@ Benches and simulation
 - **A* from the model.** The common intercept came from the model's 0 to 90 C sweep, which held C(V) of SENSE and the comparator's delay at the temperature of each corner's run. The sweep from each corner's own run drifted against the transistors by up to 1.05% at the far end of the range (ss at 90 C, from its 0 C run), and the intercept, fitted at 25 and 85 C, by 0.029 from the transistors' own mean (-26.1488 against -26.1200). A* now comes from the trim bench's transistor runs on counts, and the model takes its block parameters at 0, 30, 60 and 90 C, which brings its sweep within 0.29% of its own transients.
 - **Stale nominal map.** benches/nominal_map.txt, the typical corner's line through which the untrimmed reading is taken, was still that of the earlier core, so the untrimmed reading of tt without mismatch sat 0.48 C off at 55 C. The spread that the row untrimmed_sigma reports is not moved by it. ``make nominal`` was rerun on the compact core.
 - **Second transient in one model deck.** Timing the core at 0 and 90 C after its own temperature in one deck dropped the second transient's release breakpoint with a warning, since the source's breakpoints had already passed. Each transient now starts from a ``reset``.
+- **Noise estimate without the array.** The model bench's reading-noise estimate took the comparator's noise from .noise with SENSE held by a source, and kT/C. Holding SENSE left the shot noise of the array's leakage out, and that term is the largest, q dV / kT times kT/C in variance. The estimate now adds q Q / C^2 for the charge Q that the pulse removes. It read 0.003 to 0.008 C of reading sigma in the spec run of commit bed32f0, and reads 0.012 to 0.024 C in the model runs of commit 7b649ad that the datasheet names.
