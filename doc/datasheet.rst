@@ -348,7 +348,7 @@ Noise is an estimate, because ngspice has no periodic noise analysis and its dev
 - kT/C of the precharge on SENSE;
 - the shot noise of the array's leakage, q Q / C^2 for the charge Q that the pulse removes, which .noise cannot see while SENSE is held. The array runs in weak inversion with its drains far above kT/q, so its current carries full shot noise, 2qI, and SENSE integrates it over the whole pulse. Over the swing dV at a fixed C this is q dV / C, larger than kT/C by q dV / kT: 16 to 21 from 90 to 0 C at the 0.5 V swing.
 
-In ``signoff sim signoff/hoist_therm.toml model --samples 0 --at temp=0,25,27,90`` on commit 7b649ad (extracted core, tt, ss and ff each at its own supply, without mismatch), the estimate is 0.012 to 0.024 C of reading sigma: 0.012 C at ss, 0 C, 0.015 C at tt, 27 C and 0.024 C at ff, 90 C, the largest. In the parameter files of those three runs the shot term is the largest of the three, 445 to 465 uV at the trip against 84 to 113 uV for the comparator and 94 to 113 uV for kT/C. No row of the specification reads noise.
+In ``signoff sim signoff/hoist_therm.toml model --samples 0 --at temp=0,25,27,90`` on commit 7b649ad (extracted core, tt, ss and ff each at its own supply, without mismatch), the estimate is 0.012 to 0.024 C of reading sigma: 0.012 C at ss, 0 C, 0.015 C at tt, 27 C and 0.024 C at ff, 90 C, the largest. In the parameter files of the runs at tt, 27 C, ss, 0 C and ff, 90 C the shot term is the largest, 445 to 465 uV at the trip against 84 to 113 uV for the comparator and 94 to 113 uV for kT/C. No row of the specification reads noise.
 
 .. figure:: plots/pulse_width.png
 

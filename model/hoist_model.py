@@ -234,18 +234,18 @@ class Model:
         trip = self.trip(temp_c)
         return self.leakage(trip, temp_c) / self.capacitance(trip + SLOPE_CAP_ABOVE_TRIP, temp_c)
 
+    def _cap_knots(self, temp_c):
+        """The voltages of the two C(V) curves that capacitance() blends at temp_c."""
+        return [volts for k, _ in self._block_weights(temp_c) for volts in self.cap_volts[k]]
+
     def discharge_time(self, v_low, v_high, temp_c):
         """integral of C(V, T) dV / I(V, T) from v_low to v_high."""
-        knots = list(self.leak_volts)
-        for k, _ in self._block_weights(temp_c):
-            knots += self.cap_volts[k]
         return integrate(lambda volts: self.capacitance(volts, temp_c) / self.leakage(volts, temp_c),
-                         v_low, v_high, knots)
+                         v_low, v_high, list(self.leak_volts) + self._cap_knots(temp_c))
 
     def discharge_charge(self, v_low, v_high, temp_c):
         """integral of C(V, T) dV from v_low to v_high: the charge that the array removes from SENSE."""
-        knots = [volts for k, _ in self._block_weights(temp_c) for volts in self.cap_volts[k]]
-        return integrate(lambda volts: self.capacitance(volts, temp_c), v_low, v_high, knots)
+        return integrate(lambda volts: self.capacitance(volts, temp_c), v_low, v_high, self._cap_knots(temp_c))
 
     def pulse_width(self, temp_c):
         return (self.discharge_time(self.trip(temp_c), self.release, temp_c)
